@@ -1,0 +1,79 @@
+# lobe-charge: builds and checks from source. Build outputs go to build/ (never committed).
+#   make rtl              build/lc_seq_cosim.vvp (live co-simulation) and build/lc_seq_syn.spice
+#                         (Yosys netlist of kit cells, as SPICE); also build/lc_seq_syn.v, .stat
+#   make rtl-test         Icarus benches of the RTL (tests/rtl): sequence and reset
+#   make gls-test         the same benches on the kit-cell netlist (kit Verilog, no timing)
+#   make seq-smoke        benches/seq_smoke.sp with plain ngspice in build/seq_smoke/
+#   make seq-smoke-gates  benches/seq_smoke_gates.sp with plain ngspice in build/seq_smoke_gates/
+#   make clean            remove build/
+# Each check target fails (non-zero) when its bench reports a failure or cannot run.
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
+KIT_VLOG := $(KIT_CELLS)/verilog/sg13g2_udp.v $(KIT_CELLS)/verilog/sg13g2_stdcell.v
+SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+IVERILOG := iverilog -g2012 -Wall
+SEQ_PORTS := clk rst_n mode win rd cout rst gsw srl srh ss az thr thl thh flag gain valid
+
+.PHONY: all rtl rtl-test gls-test seq-smoke seq-smoke-gates clean
+.DELETE_ON_ERROR:
+
+all: rtl
+
+rtl: build/lc_seq_cosim.vvp build/lc_seq_syn.spice
+
+build:
+	mkdir -p build
+
+build/lc_seq_cosim.vvp: rtl/lc_seq.sv rtl/lc_seq_cosim.sv | build
+	$(IVERILOG) -s lc_seq_cosim -o $@ $^
+
+build/lc_seq_syn.json build/lc_seq_syn.v build/lc_seq_syn.stat &: rtl/lc_seq.sv rtl/synth.tcl | build
+	TMPDIR=/tmp yosys -q -l build/lc_seq_syn.log -c rtl/synth.tcl
+
+build/lc_seq_syn.spice: build/lc_seq_syn.json rtl/json2spice.py
+	python3 rtl/json2spice.py $< $(KIT_SPICE) lc_seq lc_seq_syn "$(SEQ_PORTS)" $@
+
+# Icarus benches: each prints its counts and exits non-zero ($fatal) on a failure.
+build/lc_seq_tb.vvp: rtl/lc_seq.sv tests/rtl/lc_seq_tb.sv | build
+	$(IVERILOG) -s lc_seq_tb -o $@ $^
+build/lc_seq_reset_tb.vvp: rtl/lc_seq.sv tests/rtl/lc_seq_reset_tb.sv | build
+	$(IVERILOG) -s lc_seq_reset_tb -o $@ $^
+rtl-test: build/lc_seq_tb.vvp build/lc_seq_reset_tb.vvp
+	vvp -n build/lc_seq_reset_tb.vvp
+	vvp -n build/lc_seq_tb.vvp
+
+# The kit's cell models carry specify blocks that Icarus cannot take: -gno-specify (zero delay).
+build/lc_seq_tb_gates.vvp: build/lc_seq_syn.v tests/rtl/lc_seq_tb.sv
+	rm -f $@; iverilog -g2012 -gno-specify -DGATES -s lc_seq_tb -o $@ $(KIT_VLOG) $^ 2>&1 | { grep -v 'ifnone with an edge-sensitive path' || true; }
+	test -s $@
+build/lc_seq_reset_tb_gates.vvp: build/lc_seq_syn.v tests/rtl/lc_seq_reset_tb.sv
+	rm -f $@; iverilog -g2012 -gno-specify -s lc_seq_reset_tb -o $@ $(KIT_VLOG) $^ 2>&1 | { grep -v 'ifnone with an edge-sensitive path' || true; }
+	test -s $@
+gls-test: build/lc_seq_tb_gates.vvp build/lc_seq_reset_tb_gates.vvp
+	vvp -n build/lc_seq_reset_tb_gates.vvp
+	vvp -n build/lc_seq_tb_gates.vvp
+
+# Plain ngspice runs, as signoff does them: $ROOT made the project's folder, and the
+# co-simulation file linked into the run folder (ngspice lowers the case of sim_args).
+# The run fails if ngspice fails, if a figure is missing, or if seq_errors is not 0.
+build/%/run.log: benches/%.sp benches/lc_seq_live.spice benches/lc_seq_gates.spice build/lc_seq_cosim.vvp build/lc_seq_syn.spice
+	rm -rf build/$* && mkdir -p build/$*
+	cp $(SPICEINIT) build/$*/.spiceinit
+	ln -s ../lc_seq_cosim.vvp build/$*/cosim.vvp
+	for f in lc_seq_live.spice lc_seq_gates.spice; do \
+	  sed -e 's|"\$$ROOT/build/lc_seq_cosim.vvp"|"./cosim.vvp"|' -e 's|\$$ROOT|$(CURDIR)|g' benches/$$f > build/$*/$$f; done
+	sed -e 's|\$$ROOT/benches/|./|' -e 's|\$$ROOT|$(CURDIR)|g' $< > build/$*/deck.sp
+	cd build/$* && PDK=ihp-sg13g2 timeout 1800 ngspice -b deck.sp > run.log.tmp 2>&1 || { tail -20 run.log.tmp; exit 1; }
+	mv build/$*/run.log.tmp $@
+seq-smoke: build/seq_smoke/run.log
+seq-smoke-gates: build/seq_smoke_gates/run.log
+seq-smoke seq-smoke-gates:
+	@grep -E '^(seq_errors|t_armed_us|logic_uw) *=' $^ || { echo "no figures in $^"; exit 1; }
+	@grep -Eq '^seq_errors *= *0(\.0+)?(e[+-]?0+)?$$' $^ || { echo "seq_errors is not 0: see $^"; exit 1; }
+	@! grep -E 'mismatched|Unable to open|^Error' $^ || { echo "ngspice reported errors: see $^"; exit 1; }
+
+clean:
+	rm -rf build

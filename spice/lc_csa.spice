@@ -1,0 +1,31 @@
+* lc_csa: PMOS-input cascoded common-source charge amplifier with a cascoded NMOS current-source load
+*
+* Supply VDDA 3.3 V +-10 %, 10 uA (10 x the 1 uA reference through VBN).
+* Open-loop gain: the cascodes put both output resistances near 1 Gohm; DC gain well above the
+* 2000 that keeps the gain error between 600 e- and 5.9 keV under 1 % (bench loop, low gain).
+* Output swing: floor = n1 + Vdsat of the NMOS cascode, about 0.45 V; the upper end is set by the
+* follower that reads OUT, not by this stage.
+* Input: IN rests at VDDA - Vsg(mamp), about 2.36 V at tt; every capacitance of IN is referred to VDDA
+* (source, n-well and gate-source of mamp), so a supply step moves IN with VDDA.
+* Stability: the dominant pole is at OUT; the loop is closed by lc_fb (benches loop, pm_lg_deg and
+* pm_reset_deg).
+*
+* Ports: VDDA VSS IN OUT VBN VCN VCP
+*   VBN  gate of the NMOS load, unit w=1u l=4u diode at 1 uA in lc_bias
+*   VCN  NMOS cascode gate, about 1.0 V, from lc_bias
+*   VCP  PMOS cascode gate, about VDDA - 1.4 V, referred to VDDA in lc_bias
+.subckt lc_csa VDDA VSS IN OUT VBN VCN VCP
+* input device: gate area 1.2 um2 (Cgs about 4 fF, near the 4 fF detector, the thermal-noise optimum);
+* W/L = 4.8 at 10 uA keeps it in moderate inversion (gm/ID about 11, sizing/hv_pmos.csv, L=0.5u)
+xmamp d1 IN VDDA VDDA sg13_hv_pmos w=2.4u l=0.5u
+* PMOS cascode: gate at VCP (VDDA-referred) holds mamp's drain 0.4 V below VDDA, so mamp's Vsd and
+* its Miller capacitance do not move with OUT or with a supply step
+xmcas OUT VCP d1 VDDA sg13_hv_pmos w=2u l=0.5u
+* NMOS cascode: w=4u l=1u at 10 uA, Vgs about 0.7 V, keeps n1 near 0.3 V
+xmcasn OUT VCN n1 VSS sg13_hv_nmos w=4u l=1u
+* NMOS current source: 10 x the unit w=1u l=4u of lc_bias (same L for matching), Vdsat about 0.15 V
+xmload n1 VBN VSS VSS sg13_hv_nmos w=10u l=4u
+* wire-load estimates (replaced by extraction once drawn)
+xcw_d1 d1 VDDA cparasitic c=0.3f
+xcw_n1 n1 VSS cparasitic c=0.3f
+.ends lc_csa

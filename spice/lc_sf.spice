@@ -1,0 +1,20 @@
+* lc_sf: PMOS source follower that reads the charge amplifier's OUT
+*
+* Supply VDDA 3.3 V +-10 %, 2 uA (2 x the 1 uA unit through VBP). The follower is in its own
+* n-well tied to SFO, so it has no body effect: gain about 0.98 (gm/gds above 100 with L = 1 um).
+* SFO = OUT + Vsg, about 1.0 V above OUT; the current source needs about 0.25 V, so the ceiling of
+* OUT is about VDDA - 1.3 V (bench hg_gain prints v_hg0; the datasheet lists the window).
+* The current source's gate is VDDA-referred (VBP), so SFO - OUT does not move in a supply step.
+* Load: three 100 fF hold capacitors (one at a time) and the comparator's input capacitor;
+* noise bandwidth gm/(2 pi C) about 70 MHz at the hold (bench noise).
+*
+* Ports: VDDA VSS IN SFO VBP
+.subckt lc_sf VDDA VSS IN SFO VBP
+* follower: w=4u l=1u in weak inversion at 2 uA (gm about 55 uS), low Vsg for a high ceiling;
+* n-well on SFO (own well)
+xmsf VSS IN SFO SFO sg13_hv_pmos w=4u l=1u
+* current source: 2 x the unit w=1u l=4u of lc_bias, same L for matching
+xmsfb SFO VBP VDDA VDDA sg13_hv_pmos w=2u l=4u
+* wire-load estimate: SFO runs to the three sampling switches and the comparator
+xcw_sfo SFO VSS cparasitic c=3f
+.ends lc_sf
