@@ -1,9 +1,10 @@
 * Bench thresholds of the comparator lc_cmp: the voltages of the threshold mux inputs.
-* The comparator flips when SFO has risen by Cth/Cc * (VTHR - VTHx); lc_cmp has
-* Cth/Cc = 1/4 (one unit cmim against four). With the high-gain SFO gain of about
-* 0.23 mV/e-:
-*   event threshold  274 e- -> 274 * 0.23 mV =  63.0 mV at SFO -> VTHR - VTHL = 4 *  63.0 mV = 0.252 V
-*   high threshold  2192 e- -> 2192 * 0.23 mV = 504 mV at SFO  -> VTHR - VTHH = 4 * 504 mV  = 2.016 V
-* VTHR = 2.5 V stays 0.47 V under the lowest VDDA (2.97 V) and puts VTHH = 0.484 V above
-* VSS, so each level passes a transmission gate of the mux at every corner.
-.param vthr=2.5 vthl=2.248 vthh=0.484
+* The comparator flips when SFO has risen by k * (VTHR - VTHx); k = Cth/Cc = 1/4 by the unit
+* capacitors, and k measured by benches/cmp_blk.sp at tt: 0.265 at the event threshold (66.9 mV
+* for 252 mV) and 0.254 at the high threshold (511 mV for 2.016 V), schematic.
+* The channel's high-gain SFO gain is about 0.285 mV/e- (core transient at tt, schematic):
+*   event threshold  274 e-  -> 78 mV at SFO  -> VTHR - VTHL = 78 / 0.265  = 0.294 V
+*   high threshold  2192 e-  -> 625 mV at SFO -> VTHR - VTHH = 625 / 0.254 = 2.46 V
+* VTHR = 2.7 V stays 0.27 V under the lowest VDDA (2.97 V), and VTHH = 0.24 V lies where the
+* mux's NMOS conducts fully, so each level passes a transmission gate at every corner.
+.param vthr=2.7 vthl=2.406 vthh=0.24

@@ -10,9 +10,9 @@
 * charge grows with VDDA, so V_LG0 rises only about 0.5 V per volt of VDDA and the follower's
 * ceiling, which rises one for one, keeps its margin at low supply (bench hg_gain prints v_lg0).
 * Gain switch: NMOS-led, since a PMOS on a VDDA n-well cannot conduct at x = V_LG0 (about 0.9 V).
-* Its half-size dummy, driven by GSWB, takes back the channel charge that the switch leaves on x
+* Its dummy, driven by GSWB, takes back the channel charge that the switch leaves on x
 * when it opens; what remains moves OUT by C2/(C2+Cx) * q_x / C1, about 0.4 V per fC with the
-* 6 fF shield on x, so V_HG0 stays within about 20 mV of V_LG0 (bench hg_gain, v_hg0).
+* 6 fF shield on x; with the dummy V_HG0 stays within about 20 mV of V_LG0 (bench hg_gain, v_hg0).
 * Supply referencing: every capacitance of IN and x goes to VDDA where it can (reset switch well
 * and off-state gate at VDDA, x's MIM shield on VDDA), so a VDDA step moves IN and x together
 * (bench supply_step).
@@ -25,15 +25,24 @@
 xc1 IN OUT cparasitic c=0.55f
 * C2: the low-gain addition, same finger style, estimate 2.35 fF, so that C1 + C2 = 3.0 fF
 xc2 IN x cparasitic c=2.35f
-* reset switch: PMOS in a VDDA n-well (its junction and off-state gate are VDDA-referred);
-* W*L = 2.6 um2 sets the injected charge, about 4.3 fC, for V_LG0 about 0.9 V at tt
-xmrst OUT RSTB IN VDDA sg13_hv_pmos w=2u l=1.3u
+* reset switch: PMOS in a VDDA n-well (its junction and off-state gate are VDDA-referred).
+* Its channel charge grows with IN - |Vt| (3x from slow_cold to fast_hot), faster than the drop
+* that V_LG0 needs (IN - V_LG0, 1.8x), so it supplies only half of the reset charge:
+* w=0.55u l=1.3u, about 1.2 fC at tt (docs/notes/reset-level-spread.md)
+xmrst OUT RSTB IN VDDA sg13_hv_pmos w=0.55u l=1.3u
+* drawn coupling from the reset gate line to IN (a Metal2 finger beside the IN wire, fringe
+* estimate 0.6 fF): the other half of the reset charge, 0.6 fF x VDDA, which scales with VDDA
+* alone. Together: V_LG0 0.80 to 0.90 V over the three corners (lc_ls-driven bench, schematic)
+xccr RSTB IN cparasitic c=0.6f
 * gain switch: minimum NMOS, so that its channel charge (about 0.4 fC at x = 0.9 V) is small;
 * on-resistance about 30 kohm, x settles in well under 1 ns
 xmgsw OUT GSW x VSS sg13_hv_nmos w=0.3u l=0.45u
-* dummy: half width, source and drain on x, gate on GSWB: takes up the half of the switch's channel
-* charge that goes to x; when on (high gain) its gate capacitance ties x to the VDDA-level GSWB
-xmgswd x GSWB x VSS sg13_hv_nmos w=0.15u l=0.45u
+* dummy: source and drain on x, gate on GSWB: takes up the switch's channel charge and gate step
+* left on x. With the lc_ls edges (under 1 ns) the switch leaves more than half its charge on x,
+* so the dummy is sized by simulation, not at half width: w=0.35u gives V_HG0 - V_LG0 = 20 mV
+* at all three corners (0.15u: 200 to 270 mV; docs/notes/gain-switch-dummy.md). When on (high
+* gain) its gate capacitance ties x to the VDDA-level GSWB
+xmgswd x GSWB x VSS sg13_hv_nmos w=0.35u l=0.45u
 * shield of x: MIM 2 x 2 um to VDDA (about 6.3 fF); x follows VDDA in a supply step and the
 * switch charge is divided down (see above)
 xcsh x VDDA cap_cmim w=2u l=2u

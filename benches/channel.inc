@@ -1,0 +1,50 @@
+* channel.inc: one lobe-charge channel on its bench, shared by the channel benches.
+* The deck sets .param mode (0 event, 1 fixed high gain, 2 fixed low gain) and win (cycles),
+* then includes this file; it adds its own charge source on DET and its analysis.
+*   - lc_front (spice/lc_front.spice), the analog channel as transistors
+*   - lc_seq_live (benches/lc_seq_live.spice), the sequencer rtl/lc_seq.sv running live
+*     through d_cosim, its outputs through kit sg13g2_buf_1 cells into lc_front's level
+*     shifters, COUT back through a kit buffer
+*   - detector: 4 fF from DET to VDDA (the detector returns to the analog supply)
+*   - IREF 1 uA from VDDA with 10 Mohm beside it (the column's bias source)
+*   - thresholds benches/thresholds.inc through 10 kohm each, 50 fF of line to VSS
+*   - clock 10 MHz, 1 ns edges, through 1 kohm; rst_n released at 200 ns
+* Edge n of the sequencer's cycle table (rtl/lc_seq.sv) is at t = 150.5 ns + n x 100 ns.
+* Supplies: VDDA = {vdd} through vvdda (the deck may move it: supply_step); VDDL = {vddl}.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/lc_front.spice
+.include $ROOT/benches/lc_seq_live.spice
+.include $ROOT/benches/thresholds.inc
+vvddl vddl 0 {vddl}
+* detector model
+cdet det vdda 4f
+* bias current
+iref vdda iref 1u
+riref vdda iref 10meg
+* thresholds
+vtr tr0 0 {vthr}
+rtr tr0 vthr 10k
+ctr vthr 0 50f
+vtl tl0 0 {vthl}
+rtl tl0 vthl 10k
+ctl vthl 0 50f
+vth th0 0 {vthh}
+rth th0 vthh 10k
+cth vthh 0 50f
+* clock and reset of the logic
+vclk clk_s 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
+rclk clk_s clk 1k
+vrstn rstn_s 0 pwl(0 0 200n 0 201n {vddl})
+rrstn rstn_s rstn 1k
+rrd rd_s rd 1k
+xseq vddl 0 clk rstn rd cout rst gsw srl srh ss az thr thl thh flag gain valid lc_seq_live
++ mode={mode} win={win}
+xch vdda vddl 0 det iref vthr vthl vthh rst gsw srl srh ss az thr thl thh cout hrl hrh hs lc_front
+* readout lines of the held levels: 5 fF of wire each (the column's switches are later work)
+xwhrl hrl 0 cparasitic c=5f
+xwhrh hrh 0 cparasitic c=5f
+xwhs hs 0 cparasitic c=5f
+* the logic's outputs FLAG GAIN VALID to the readout: 5 fF of wire each
+xwflag flag 0 cparasitic c=5f
+xwgain gain 0 cparasitic c=5f
+xwvalid valid 0 cparasitic c=5f
