@@ -1,6 +1,8 @@
 * channel.inc: one lobe-charge channel on its bench, shared by the channel benches.
-* The deck sets .param mode (0 event, 1 fixed high gain, 2 fixed low gain) and win (cycles),
-* then includes this file; it adds its own charge source on DET and its analysis.
+* The deck sets .param win (cycles) and drives, at 1.2 V logic levels, the nodes rstn_s (rst_n),
+* m1_s and m0_s (mode[1:0]: 00 event, 01 fixed high gain, 10 fixed low gain; change them only
+* while rst_n is low) and rd_s (readout done); each reaches the logic through 1 kohm. It adds
+* its own supply source vvdda, its charge source on DET and its analysis.
 *   - lc_front (spice/lc_front.spice), the analog channel as transistors
 *   - lc_seq_live (benches/lc_seq_live.spice), the sequencer rtl/lc_seq.sv running live
 *     through d_cosim, its outputs through kit sg13g2_buf_1 cells into lc_front's level
@@ -8,8 +10,9 @@
 *   - detector: 4 fF from DET to VDDA (the detector returns to the analog supply)
 *   - IREF 1 uA from VDDA with 10 Mohm beside it (the column's bias source)
 *   - thresholds benches/thresholds.inc through 10 kohm each, 50 fF of line to VSS
-*   - clock 10 MHz, 1 ns edges, through 1 kohm; rst_n released at 200 ns
-* Edge n of the sequencer's cycle table (rtl/lc_seq.sv) is at t = 150.5 ns + n x 100 ns.
+*   - clock 10 MHz, 1 ns edges, through 1 kohm (rising at 50.5 ns + k x 100 ns)
+* Edge n of the sequencer's cycle table (rtl/lc_seq.sv) after a release of rst_n at T (on a
+* multiple of 100 ns) is at t = T - 49.5 ns + n x 100 ns.
 * Supplies: VDDA = {vdd} through vvdda (the deck may move it: supply_step); VDDL = {vddl}.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/lc_front.spice
@@ -34,11 +37,12 @@ cth vthh 0 50f
 * clock and reset of the logic
 vclk clk_s 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
 rclk clk_s clk 1k
-vrstn rstn_s 0 pwl(0 0 200n 0 201n {vddl})
 rrstn rstn_s rstn 1k
 rrd rd_s rd 1k
-xseq vddl 0 clk rstn rd cout rst gsw srl srh ss az thr thl thh flag gain valid lc_seq_live
-+ mode={mode} win={win}
+rm1 m1_s m1 1k
+rm0 m0_s m0 1k
+xseq vddl 0 clk rstn rd cout m1 m0 rst gsw srl srh ss az thr thl thh flag gain valid
++ lc_seq_live_pins win={win}
 xch vdda vddl 0 det iref vthr vthl vthh rst gsw srl srh ss az thr thl thh cout hrl hrh hs lc_front
 * readout lines of the held levels: 5 fF of wire each (the column's switches are later work)
 xwhrl hrl 0 cparasitic c=5f

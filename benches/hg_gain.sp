@@ -7,9 +7,13 @@ hg_gain: high-gain conversion gain at the held output, from a 600 e- pulse again
 * CDS = HS - HRH, read at the edge where the hold ends (rd seen), over the same 20 ns.
 * Prints gain_uv_e (uV/e-), v_lg0 and v_hg0 (OUT, V, before SRL and SRH close in frame 1),
 * cds_ped_mv, cds_sig_mv and q_e (the injected charge from the source's integral).
-.param mode=1 win=12
+.param win=12
 .include $ROOT/benches/channel.inc
 vvdda vdda 0 {vdd}
+* mode 01 (fixed high gain); rst_n released at 200 ns
+vm1 m1_s 0 0
+vm0 m0_s 0 {vddl}
+vrstn rstn_s 0 pwl(0 0 200n 0 201n {vddl})
 * edge 73 + 43 = 116: 11.7505 us
 idet det vdda pulse(0 19.22n 11.75u 1n 1n 4n)
 * rd: high for one cycle around edges 70 (frame 1) and 143 (frame 2)
