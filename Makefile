@@ -17,7 +17,7 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 IVERILOG := iverilog -g2012 -Wall
 SEQ_PORTS := clk rst_n mode win rd cout rst gsw srl srh ss az thr thl thh flag gain valid
 
-.PHONY: all rtl rtl-test gls-test seq-smoke seq-smoke-gates clean
+.PHONY: all rtl rtl-test gls-test seq-smoke seq-smoke-gates clean sim check pytest signoff tables
 .DELETE_ON_ERROR:
 
 all: rtl
@@ -77,3 +77,34 @@ seq-smoke seq-smoke-gates:
 
 clean:
 	rm -rf build
+
+# The reset test as signoff's logic_reset bench: prints unknowns = N (output bits still
+# unknown after reset); fails if the bench cannot be built or run.
+.PHONY: logic-reset
+logic-reset: build/lc_seq_reset_tb.vvp
+	vvp -n build/lc_seq_reset_tb.vvp
+
+# The main job: one 5.9 keV and one 22.2 keV event through the channel at typical (the accept
+# bench, schematic, no mismatch samples), printing flag, gain and CDS of each.
+sim: rtl
+	signoff sim signoff/lobe_charge.toml accept --corner tt --samples 0 > build/sim.log 2>&1 || { tail -20 build/sim.log; exit 1; }
+	@D=build/signoff/lobe_charge.sim.accept/spec/accept/tt/run.log; \
+	grep -Eq '^misses' $$D || { echo "no figures in $$D"; exit 1; }; \
+	awk '/^(fl3|ga3|cds59_mv|err59_pct|fl4|ga4|cds222_mv|err222_pct|misses|worst_err_pct) +=/ {print}' $$D | \
+	sed -e 's/^fl3/5.9 keV  flag (V)/; s/^ga3/5.9 keV  gain (V, high = low gain)/; s/^cds59_mv/5.9 keV  CDS (mV)/' \
+	    -e 's/^fl4/22.2 keV flag (V)/; s/^ga4/22.2 keV gain (V, high = low gain)/; s/^cds222_mv/22.2 keV CDS (mV)/'
+
+# The tests: measurement code (pytest), the sequencer's Icarus benches, then signoff on each
+# configuration in signoff/. Fails on any failure; SIGNOFF OPEN (all failures pending) passes.
+check: pytest rtl-test signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# The sizing tables (generated; committed with their generator).
+tables:
+	python3 sizing/gmid.py
