@@ -22,13 +22,16 @@ SEQ_PORTS := clk rst_n mode win rd cout rst gsw srl srh ss az thr thl thh flag g
 
 all: rtl
 
-rtl: build/lc_seq_cosim.vvp build/lc_seq_syn.spice
+rtl: build/lc_seq_cosim.vvp build/lc_seq_cosim2.vvp build/lc_seq_syn.spice
 
 build:
 	mkdir -p build
 
 build/lc_seq_cosim.vvp: rtl/lc_seq.sv rtl/lc_seq_cosim.sv | build
 	$(IVERILOG) -s lc_seq_cosim -o $@ $^
+
+build/lc_seq_cosim2.vvp: rtl/lc_seq.sv rtl/lc_seq_cosim2.sv | build
+	$(IVERILOG) -s lc_seq_cosim2 -o $@ $^
 
 build/lc_seq_syn.json build/lc_seq_syn.v build/lc_seq_syn.stat &: rtl/lc_seq.sv rtl/synth.tcl | build
 	TMPDIR=/tmp yosys -q -l build/lc_seq_syn.log -c rtl/synth.tcl

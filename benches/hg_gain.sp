@@ -6,6 +6,7 @@ hg_gain: high-gain conversion gain at the held output, from a 600 e- pulse again
 * The charge is drawn out of DET into VDDA, 19.22 nA for 5 ns at half height = 600 e-.
 * CDS = HS - HRH, read at the edge where the hold ends (rd seen), over the same 20 ns.
 * Prints gain_uv_e (uV/e-), v_lg0 and v_hg0 (OUT, V, before SRL and SRH close in frame 1),
+* hg0_step_mv (v_hg0 - v_lg0, what the gain switch's opening leaves on OUT),
 * cds_ped_mv, cds_sig_mv and q_e (the injected charge from the source's integral).
 .param win=12
 .include $ROOT/benches/channel.inc
@@ -39,6 +40,7 @@ let q_e = qdet/1.602177e-19
 let cds_ped_mv = 1000*cds1
 let cds_sig_mv = 1000*cds2
 let gain_uv_e = 1e6*(cds2 - cds1)/q_e
-print v_lg0 v_hg0 cds_ped_mv cds_sig_mv q_e gain_uv_e
+let hg0_step_mv = 1000*(v_hg0 - v_lg0)
+print v_lg0 v_hg0 hg0_step_mv cds_ped_mv cds_sig_mv q_e gain_uv_e
 .endc
 .end

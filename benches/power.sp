@@ -1,0 +1,94 @@
+power: average power of one channel from all its supplies over a whole event cycle
+* The channel (spice/lc_front.spice) with its sequencer as the synthesised kit-cell netlist at
+* transistor level (benches/lc_seq_gates.spice, built by `make rtl`), event mode, window 8
+* cycles, one 5.9 keV event (1617 e-) 4.2 us after the release of rst_n, rd held high so that
+* the hold ends one cycle after valid and the next RESET follows (rtl/lc_seq.sv: r = e+26,
+* RESET again at e+29). The cycle is averaged from the release of rst_n (edge 0, 200.5 ns)
+* to the rise of RST that starts the next cycle.
+* Supplies, each from its own source:
+*   vvdda   VDDA: every analog block, and the 1 uA bias reference that the column feeds
+*           from VDDA into IREF (counted: the channel draws it)       -> analog_uw
+*   vvddlc  the channel's VDDL: level shifters' inputs, COUT stage    -> shifter_uw
+*   vvddls  the sequencer's VDDL (kit cells, buffers included)       -> logic_uw
+* total_uw = analog_uw + shifter_uw + logic_uw. Not counted: the charge that the threshold
+* lines and the clock, reset and rd drivers deliver (the column's; fF loads at 10 MHz).
+* A short window makes the switching part of the cycle larger than in the product's 1 ms
+* window, so logic_uw here is an upper bound of the product's.
+* Checks: the event must flag (flag high at valid) and the cycle must end (RST rises again),
+* else no figure. Also prints t_cycle_us and flag_ok.
+.param win=8
+* gmin 1e-12 S (ngspice's default): with the project's 1e-15 S the kit cells' power-up from 0 V
+* stops on a time step of 1e-20 s at the clock input (run at tt); 1e-12 S leaks 3 pA a node,
+* nothing against the uA of the supplies
+.option gmin=1e-12
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/lc_front.spice
+.include $ROOT/benches/lc_seq_gates.spice
+.include $ROOT/benches/thresholds.inc
+vvdda vdda 0 {vdd}
+vvddlc vddlc 0 {vddl}
+vvddls vddls 0 {vddl}
+* detector model and bias current
+cdet det vdda 4f
+iref vdda iref 1u
+riref vdda iref 10meg
+* thresholds through 10 kohm, 50 fF of line
+vtr tr0 0 {vthr}
+rtr tr0 vthr 10k
+ctr vthr 0 50f
+vtl tl0 0 {vthl}
+rtl tl0 vthl 10k
+ctl vthl 0 50f
+vth th0 0 {vthh}
+rth th0 vthh 10k
+cth vthh 0 50f
+* clock 10 MHz, 1 ns edges, reset released at 200 ns, rd high from 300 ns, each through 1 kohm
+vclk clk_s 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
+rclk clk_s clk 1k
+vrstn rstn_s 0 pwl(0 0 200n 0 201n {vddl})
+rrstn rstn_s rstn 1k
+vrd rd_s 0 pwl(0 0 300n 0 301n {vddl})
+rrd rd_s rd 1k
+xseq vddls 0 clk rstn rd cout rst gsw srl srh ss az thr thl thh flag gain valid
++ lc_seq_gates mode=0 win={win}
+xch vdda vddlc 0 det iref vthr vthl vthh rst gsw srl srh ss az thr thl thh cout hrl hrh hs lc_front
+* readout lines of the held levels and the logic's outputs: 5 fF of wire each
+xwhrl hrl 0 cparasitic c=5f
+xwhrh hrh 0 cparasitic c=5f
+xwhs hs 0 cparasitic c=5f
+xwflag flag 0 cparasitic c=5f
+xwgain gain 0 cparasitic c=5f
+xwvalid valid 0 cparasitic c=5f
+* 5.9 keV: 1617 e-, 51.81 nA for 5 ns at half height, drawn out of DET into VDDA, at 4.4 us
+idet det vdda pulse(0 51.81n 4.4u 1n 1n 4n)
+.control
+set num_threads=1
+save v(rst) v(flag) v(valid) v(gain) i(vvdda) i(vvddlc) i(vvddls) v(vdda) v(vddlc) v(vddls)
+* uic: the run starts from power-up with rst_n low (the channel's floating switch nodes defeat
+* .op: docs/notes/op-with-open-switches.md); a step of at most 5 ns, as seq_smoke_gates.sp
+tran 1n 7.9u 0 5n uic
+let vh = 0.6
+meas tran t_r when v(rst)=0.6 rise=1 td=1u
+meas tran t_v when v(valid)=0.6 rise=1 td=1u
+meas tran fl_v find v(flag) at={t_v + 20n}
+let t0 = 200.5e-9
+let pa = -v(vdda)*i(vvdda)
+let pc = -v(vddlc)*i(vvddlc)
+let pl = -v(vddls)*i(vvddls)
+meas tran ea integ pa from={t0} to={t_r}
+meas tran ec integ pc from={t0} to={t_r}
+meas tran el integ pl from={t0} to={t_r}
+let t_cycle_us = 1e6*(t_r - t0)
+let flag_ok = fl_v gt vh
+let analog_uw = 1e6*ea/(t_r - t0)
+let shifter_uw = 1e6*ec/(t_r - t0)
+let logic_uw = 1e6*el/(t_r - t0)
+let total_uw = analog_uw + shifter_uw + logic_uw
+print t_cycle_us flag_ok
+if flag_ok < 0.5
+  echo power: the event did not flag: no figure
+else
+  print analog_uw shifter_uw logic_uw total_uw
+end
+.endc
+.end
