@@ -65,7 +65,12 @@ idet det vdda pulse(0 51.81n 4.4u 1n 1n 4n)
 set num_threads=1
 save v(rst) v(flag) v(valid) v(gain) i(vvdda) i(vvddlc) i(vvddls) v(vdda) v(vddlc) v(vddls)
 * uic: the run starts from power-up with rst_n low (the channel's floating switch nodes defeat
-* .op: docs/notes/op-with-open-switches.md); a step of at most 5 ns, as seq_smoke_gates.sp
+* .op: docs/notes/op-with-open-switches.md); a step of at most 5 ns, as seq_smoke_gates.sp.
+* Trapezoidal integration: with gear the step collapsed at a falling clock edge (1.0 us, tt);
+* KLU: about 3000 kit-cell transistors, half the run time of the default solver
+* (docs/notes/power-bench.md)
+option method=trap
+option klu
 tran 1n 7.9u 0 5n uic
 let vh = 0.6
 meas tran t_r when v(rst)=0.6 rise=1 td=1u

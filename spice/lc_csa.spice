@@ -16,7 +16,9 @@
 *   VCP  PMOS cascode gate, about VDDA - 1.4 V, referred to VDDA in lc_bias
 .subckt lc_csa VDDA VSS IN OUT VBN VCN VCP
 * input device: gate area 1.2 um2 (Cgs about 4 fF, near the 4 fF detector, the thermal-noise optimum);
-* W/L = 4.8 at 10 uA keeps it in moderate inversion (gm/ID about 11, sizing/hv_pmos.csv, L=0.5u)
+* W/L = 4.8. The first cut aimed at moderate inversion (gm/ID about 11 at 10 uA); the noise
+* bench's operating point shows 12.6 uA and gm/ID 4.8 (gm 61 uS, tt): strong inversion, so the
+* CSA's thermal noise is above the plan's (docs/notes/hg-noise.md; a wider device is open)
 xmamp d1 IN VDDA VDDA sg13_hv_pmos w=2.4u l=0.5u
 * PMOS cascode: gate at VCP (VDDA-referred) holds mamp's drain 0.4 V below VDDA, so mamp's Vsd and
 * its Miller capacitance do not move with OUT or with a supply step
