@@ -49,6 +49,11 @@ vrstn rstn_s 0 pwl(0 0 200n 0 201n {vddl})
 rrstn rstn_s rstn 1k
 vrd rd_s 0 pwl(0 0 300n 0 301n {vddl})
 rrd rd_s rd 1k
+* the clock, reset and rd lines across the pixel to the logic (estimates, as the outputs' 5 fF);
+* without them the clock input node was 1 kohm into a bare gate, and the step collapsed there
+xwclk clk 0 cparasitic c=10f
+xwrstn rstn 0 cparasitic c=5f
+xwrd rd 0 cparasitic c=5f
 xseq vddls 0 clk rstn rd cout rst gsw srl srh ss az thr thl thh flag gain valid
 + lc_seq_gates mode=0 win={win}
 xch vdda vddlc 0 det iref vthr vthl vthh rst gsw srl srh ss az thr thl thh cout hrl hrh hs lc_front

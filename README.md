@@ -22,19 +22,28 @@ code in lobe_charge/.
 
 ## Results (schematic: hand-written transistor netlists with wire-load estimates; no layout yet)
 
-| figure | value | limit | run |
+Worst of the corners tt, slow_cold and fast_hot unless a corner is named; every figure is from
+`signoff run` in CI on a clean clone (2026-12-22), schematic. The full table, the curves and
+what is still open are in docs/datasheet.md.
+
+| figure | value | limit | bench |
 |---|---|---|---|
-| high-gain conversion gain at the hold | 284 uV/e- | >= 150 | hg_gain, tt, schematic |
-| V_LG0 / V_HG0 (OUT) | 0.887 / 0.949 V | window 0.6 to 1.15 V | hg_gain, tt, schematic |
-| 5.9 and 22.2 keV events: misses | 0 at tt, slow_cold, fast_hot and 8 mismatch samples | 0 | accept, schematic |
-| worst event error against charge x gain | 0.07 % tt, 0.27 % slow_cold, 0.43 % fast_hot, 0.21 % worst of 8 mismatch samples | <= 3 % | accept, schematic |
-| small-pulse gains at tt | 284.5 uV/e- (HG), 55.4 uV/e- (LG) | | accept, tt, schematic |
-| comparator auto-zero phase margin | 102.8 deg | >= 45 | cmp_az, tt, schematic |
+| high-gain conversion gain at the hold | 260 uV/e- (slow_cold) to 313 (fast_hot) | >= 150 | hg_gain |
+| low-gain INL, 0 to 40 keV | 0.046 % FS | <= 2 | lg_lin |
+| high-gain noise, CDS at 1 ms | 17.3 e- rms (fast_hot); 15.5 at tt | <= 20 (goal 10: missed) | noise |
+| supply step +-10 mV | 2.2 e- | <= 20 | supply_step |
+| CSA phase margin, low gain / under reset | 86.6 / 50.5 deg | >= 55 / >= 45 | loop |
+| comparator auto-zero phase margin | 101.8 deg | >= 45 | cmp_az |
+| 5.9 and 22.2 keV events: misses | 0 at every corner and in 8 mismatch samples | 0 | accept |
+| worst event error against charge x gain | 0.56 % (fast_hot); 0.50 % worst of 8 mismatch samples | <= 3 % | accept |
+| event threshold spread, 20 mismatch samples | 2.6 e- sigma | goal 30 | cmp_thr |
+| 1 ms event window: false flags / late event error / drift | 0 / 1.3 % / -25.9 e- (fast_hot) | 0 / 3 % / +-30 e- | window |
+| capacitance corner crossed: misses / error / V_LG0 | 0 / 0.33 % / 0.80 V | 0 / 3 % / >= 0.65 V | lc_fringe: accept, hg_gain |
+| power, one event cycle at tt | 81.9 uW (by hand in the bench's run folder; docs/notes/power-bench.md) | <= 120 | power |
 | sequencer: unknown outputs after reset | 0 | 0 | logic_reset (Icarus) |
 
-Not measured yet, and listed in signoff/pending: low-gain linearity, noise, supply step, CSA
-phase margins, power, the comparator's threshold spread, the real-number model, the logic's
-bench around the model and its OpenROAD flow, and the drawn core.
+Not built yet, and listed in signoff/pending: the real-number model, the logic's bench around
+the model and its OpenROAD flow, and the drawn core.
 
 ## Commands
 
@@ -50,4 +59,5 @@ CI (.ci/run) installs what it uses, builds the co-simulation and the synthesised
 source, runs `make check` and prints signoff/pending; the time it took is printed at its end and
 recorded below.
 
-CI time: not yet recorded on a clean clone.
+CI time: 17 min 46 s on a clean clone (8 cores, 2026-12-22, before the power bench finished;
+the power bench alone takes about 14 minutes, in parallel with the others).

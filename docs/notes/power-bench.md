@@ -14,13 +14,23 @@ the large netlist: the step is cut to 1e-20 s at a clock edge and the run gives 
 benches/seq_smoke_gates.sp, which starts from an operating point (no floating switch nodes
 without the channel).
 
-**Fix.** Trapezoidal integration for this deck (`option method=trap` before its tran), uic,
-gmin 1e-12 S (3 pA a node: nothing against the supplies' microamperes). The run then ends:
-analog_uw 75.4, shifter_uw 0.018, logic_uw 3.92, total_uw 79.4 at tt (schematic, by hand in
-the signoff run folder, 22 minutes). KLU (`option klu`) halves the run time of this deck (about
-12 minutes); it is slower than the default solver on the one-channel benches (hg_gain 113 s
-against 97 s), so only this deck uses it.
+**Fix.** The clock, reset and rd lines carry their wire estimates (10, 5 and 5 fF; before,
+the clock node was 1 kohm into a bare cell input), and trapezoidal integration for this deck (`option method=trap` before its tran), uic,
+gmin 1e-12 S (3 pA a node: nothing against the supplies' microamperes). Trap without the
+line loads ended once (analog_uw 75.4, logic_uw 3.92, total_uw 79.4, before the SFO reservoir)
+and failed once with KLU at 4.5 us (signoff sim and CI, node clk). With the line loads, by hand
+in copies of the signoff run folder at tt (schematic, 600 fF reservoir on SFO):
 
-**Still open.** The run takes about 12 minutes, far over the 2-minute aim for one bench: the
+| solver | result | wall |
+|---|---|---|
+| trap, KLU | analog_uw 75.65, shifter_uw 0.019, logic_uw 6.27, total_uw 81.94 | 13.7 min |
+| trap, default solver | analog_uw 75.65, shifter_uw 0.019, logic_uw 5.74, total_uw 81.41 | 15.3 min |
+| gear, KLU | step collapsed at 6.0 us, node clk | |
+
+The deck uses trap with KLU. The two solvers differ by 9 % in logic_uw (0.5 uW), under 1 % of
+the total; the row's limit is 120 uW. KLU is slower than the default solver on the one-channel
+benches (hg_gain 113 s against 97 s), so only this deck uses it.
+
+**Still open.** The run takes about 14 minutes, far over the 2-minute aim for one bench: the
 kit-cell netlist at transistor level is the bench's purpose (the co-simulated sequencer draws
 no power), so the bench runs once, at tt, as its row asks.
