@@ -12,7 +12,7 @@
 * Gain switch: NMOS-led, since a PMOS on a VDDA n-well cannot conduct at x = V_LG0 (about 0.9 V).
 * Its dummy, driven by GSWB, takes back the channel charge that the switch leaves on x
 * when it opens; what remains moves OUT by C2/(C2+Cx) * q_x / C1, about 0.4 V per fC with the
-* 6 fF shield on x; with the dummy V_HG0 stays within about 20 mV of V_LG0 (bench hg_gain, v_hg0).
+* 6 fF shield on x; with the dummy V_HG0 stays 40 to 60 mV above V_LG0 (bench hg_gain, hg0_step_mv).
 * Supply referencing: every capacitance of IN and x goes to VDDA where it can (reset switch well
 * and off-state gate at VDDA, x's MIM shield on VDDA), so a VDDA step moves IN and x together
 * (bench supply_step).
@@ -39,10 +39,11 @@ xccr RSTB IN cparasitic c=0.6f
 xmgsw OUT GSW x VSS sg13_hv_nmos w=0.3u l=0.45u
 * dummy: source and drain on x, gate on GSWB: takes up the switch's channel charge and gate step
 * left on x. With the lc_ls edges (under 1 ns) the switch leaves more than half its charge on x,
-* so the dummy is sized by simulation, not at half width: w=0.35u gives V_HG0 - V_LG0 = 20 mV
-* at all three corners (0.15u: 200 to 270 mV; docs/notes/gain-switch-dummy.md). When on (high
-* gain) its gate capacitance ties x to the VDDA-level GSWB
-xmgswd x GSWB x VSS sg13_hv_nmos w=0.35u l=0.45u
+* so the dummy is sized by simulation, not at half width: w=0.4u gives V_HG0 - V_LG0 = 48, 40
+* and 59 mV at tt, slow_cold, fast_hot in the channel with its 600 fF SFO reservoir (hg_gain,
+* schematic; 0.35u gave 78 to 101 mV; 0.15u 200 to 270 mV; docs/notes/gain-switch-dummy.md).
+* When on (high gain) its gate capacitance ties x to the VDDA-level GSWB
+xmgswd x GSWB x VSS sg13_hv_nmos w=0.4u l=0.45u
 * shield of x: MIM 2 x 2 um to VDDA (about 6.3 fF); x follows VDDA in a supply step and the
 * switch charge is divided down (see above)
 xcsh x VDDA cap_cmim w=2u l=2u
