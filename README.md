@@ -28,16 +28,16 @@ what is still open are in docs/datasheet.md.
 
 | figure | value | limit | bench |
 |---|---|---|---|
-| high-gain conversion gain at the hold | 260 uV/e- (slow_cold) to 313 (fast_hot) | >= 150 | hg_gain |
+| high-gain conversion gain at the hold | 260 uV/e- (slow_cold) to 312 (fast_hot) | >= 150 | hg_gain |
 | low-gain INL, 0 to 40 keV | 0.046 % FS | <= 2 | lg_lin |
 | high-gain noise, CDS at 1 ms | 17.3 e- rms (fast_hot); 15.5 at tt | <= 20 (goal 10: missed) | noise |
-| supply step +-10 mV | 2.2 e- | <= 20 | supply_step |
+| supply step +-10 mV | 2.2 e- (slow_cold) | <= 20 | supply_step |
 | CSA phase margin, low gain / under reset | 86.6 / 50.5 deg | >= 55 / >= 45 | loop |
 | comparator auto-zero phase margin | 101.8 deg | >= 45 | cmp_az |
 | 5.9 and 22.2 keV events: misses | 0 at every corner and in 8 mismatch samples | 0 | accept |
-| worst event error against charge x gain | 0.56 % (fast_hot); 0.50 % worst of 8 mismatch samples | <= 3 % | accept |
+| worst event error against charge x gain | 0.61 % (fast_hot); 0.53 % worst of 8 mismatch samples | <= 3 % | accept |
 | event threshold spread, 20 mismatch samples | 2.6 e- sigma | goal 30 | cmp_thr |
-| 1 ms event window: false flags / late event error / drift | 0 / 1.3 % / -25.9 e- (fast_hot) | 0 / 3 % / +-30 e- | window |
+| 1 ms event window: false flags / late event error / drift | 0 / 1.2 % / -24.8 e- (fast_hot) | 0 / 3 % / +-30 e- | window |
 | capacitance corner crossed: misses / error / V_LG0 | 0 / 0.33 % / 0.80 V | 0 / 3 % / >= 0.65 V | lc_fringe: accept, hg_gain |
 | power, one event cycle at tt | 81.9 uW (by hand in the bench's run folder; docs/notes/power-bench.md) | <= 120 | power |
 | sequencer: unknown outputs after reset | 0 | 0 | logic_reset (Icarus) |

@@ -27,24 +27,24 @@ fast_hot_cwcs cross the capacitance corner against the transistors (lc_fringe).
 
 | figure | tt | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
-| high-gain conversion gain at the hold (uV/e-) | 284.7 | 260.1 | 313.1 | >= 150 | hg_gain |
+| high-gain conversion gain at the hold (uV/e-) | 284.3 | 260.3 | 312.4 | >= 150 | hg_gain |
 | low-gain conversion gain, small pulse (uV/e-) | 55.3 | 50.5 | 61.2 | | accept |
 | low-gain INL, 0 to 40 keV (% FS) | 0.017 | 0.006 | 0.046 | <= 2 | lg_lin |
 | high-gain noise, CDS at 1 ms (e- rms) | 15.5 | 13.6 | 17.3 | <= 20 (goal 10) | noise |
-| supply step +-10 mV, worst (e-) | 1.30 | 2.18 | 2.14 | <= 20 | supply_step |
+| supply step +-10 mV, worst (e-) | 0.91 | 2.18 | 1.80 | <= 20 | supply_step |
 | CSA phase margin, low gain (deg) | 87.1 | 86.6 | 87.6 | >= 55 | loop |
 | CSA phase margin, under reset (deg) | 54.4 | 50.5 | 59.2 | >= 45 | loop |
 | comparator auto-zero phase margin (deg) | 102.8 | 104.7 | 101.8 | >= 45 | cmp_az |
 | 5.9 and 22.2 keV events: misses | 0 | 0 | 0 | 0 | accept |
-| event error against charge x gain (%) | 0.42 | 0.32 | 0.56 | <= 3 | accept |
-| mismatch, 8 samples at tt: misses / worst error | 0 / 0.50 % | | | 0 / 3 % | accept |
+| event error against charge x gain (%) | 0.46 | 0.32 | 0.61 | <= 3 | accept |
+| mismatch, 8 samples at tt: misses / worst error | 0 / 0.53 % | | | 0 / 3 % | accept |
 | event threshold (e-) | 274.5 | 296.2 | 253.7 | target 274 | cmp_thr (1) |
 | high threshold (e-) | 2205 | 2405 | 2003 | target 2192 | cmp_thr (1) |
-| event threshold spread, 20 samples at tt (e-, sigma) | 2.64 | | | goal 30 | cmp_thr |
+| event threshold spread, 20 samples at tt (e-, sigma) | 2.61 | | | goal 30 | cmp_thr |
 | 1 ms window: false flags, late 5.9 keV misses | 0 | 0 | 0 | 0 | window |
-| 1 ms window: late 5.9 keV error (%) | 0.80 | 0.39 | 1.29 | <= 3 | window |
-| 1 ms window: drift of the output (e-) | +7.8 | +6.0 | -25.9 | +-30 | window |
-| V_LG0 / V_HG0 at OUT (V) | 0.888 / 0.967 | 0.886 / 0.948 | 0.801 / 0.901 | V_LG0 >= 0.65 | hg_gain |
+| 1 ms window: late 5.9 keV error (%) | 0.82 | 0.42 | 1.19 | <= 3 | window |
+| 1 ms window: drift of the output (e-) | +7.4 | +7.0 | -24.8 | +-30 | window |
+| V_LG0 / V_HG0 at OUT (V) | 0.888 / 0.936 | 0.886 / 0.926 | 0.801 / 0.860 | V_LG0 >= 0.65, V_HG0 - V_LG0 <= 0.1 | hg_gain |
 | power, one event cycle (uW) | 81.9 (2) | | | <= 120 | power |
 
 (1) signoff sim of the cmp_thr bench at each corner with the development configuration,
@@ -54,7 +54,7 @@ VDDA including the 1 uA reference, level shifters 0.02 uW, logic 6.27 uW with th
 kit cells at transistor level); docs/notes/power-bench.md.
 
 With the capacitance corner crossed (lc_fringe): V_LG0 0.804 V (slow_cold_cbcs) and 1.010 V
-(fast_hot_cwcs), V_HG0 - V_LG0 79 and 75 mV, misses 0, event error 0.33 % and 0.16 %, INL
+(fast_hot_cwcs), V_HG0 - V_LG0 54 and 40 mV, misses 0, event error 0.33 % and 0.18 %, INL
 0.008 % and 0.015 % FS.
 
 ## Curves
@@ -69,8 +69,6 @@ Drawn by docs/plots.py from the CI run folders (schematic).
 
 ## Not yet met or not yet measured
 
-- V_HG0 - V_LG0 is 100.6 mV at fast_hot (hg_gain), just over the plan's 100 mV budget (not a
-  row of the specification); the gain switch's dummy was sized before the SFO reservoir.
 - The hg_noise goal of 10 e- is missed (13.6 to 17.3 e-): flicker of the input device and of
   the bias reference, about 8 e-, and the input device's strong inversion
   (docs/notes/hg-noise.md).
