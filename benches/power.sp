@@ -1,7 +1,7 @@
 power: average power of one channel from all its supplies over a whole event cycle
 * The channel (spice/lc_front.spice) with its sequencer as the synthesised kit-cell netlist at
 * transistor level (benches/lc_seq_gates.spice, built by `make rtl`), event mode, window 8
-* cycles, one 5.9 keV event (1617 e-) 4.2 us after the release of rst_n, rd held high so that
+* cycles, one 5.9 keV event (1617 e-) 4.23 us after the release of rst_n, rd held high so that
 * the hold ends one cycle after valid and the next RESET follows (rtl/lc_seq.sv: r = e+26,
 * RESET again at e+29). The cycle is averaged from the release of rst_n (edge 0, 200.5 ns)
 * to the rise of RST that starts the next cycle.
@@ -64,8 +64,10 @@ xwhs hs 0 cparasitic c=5f
 xwflag flag 0 cparasitic c=5f
 xwgain gain 0 cparasitic c=5f
 xwvalid valid 0 cparasitic c=5f
-* 5.9 keV: 1617 e-, 51.81 nA for 5 ns at half height, drawn out of DET into VDDA, at 4.4 us
-idet det vdda pulse(0 51.81n 4.4u 1n 1n 4n)
+* 5.9 keV: 1617 e-, 51.81 nA for 5 ns at half height, drawn out of DET into VDDA, at 4.43 us
+* (at 4.40 us, and at 4.37 us, the run stopped on a collapsed time step at a clock edge shortly
+* after the event; docs/notes/power-bench.md. The event's time in the window is arbitrary.)
+idet det vdda pulse(0 51.81n 4.43u 1n 1n 4n)
 .control
 set num_threads=1
 save v(rst) v(flag) v(valid) v(gain) i(vvdda) i(vvddlc) i(vvddls) v(vdda) v(vddlc) v(vddls)
