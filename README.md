@@ -39,7 +39,7 @@ what is still open are in docs/datasheet.md.
 | event threshold spread, 20 mismatch samples | 2.6 e- sigma | goal 30 | cmp_thr |
 | 1 ms event window: false flags / late event error / drift | 0 / 1.2 % / -24.8 e- (fast_hot) | 0 / 3 % / +-30 e- | window |
 | capacitance corner crossed: misses / error / V_LG0 | 0 / 0.33 % / 0.80 V | 0 / 3 % / >= 0.65 V | lc_fringe: accept, hg_gain |
-| power, one event cycle at tt | 81.9 uW (by hand in the bench's run folder; docs/notes/power-bench.md) | <= 120 | power |
+| power, one event cycle at tt | 81.2 uW (analog 75.7, logic 5.6 with the sequencer as kit cells) | <= 120 | power |
 | sequencer: unknown outputs after reset | 0 | 0 | logic_reset (Icarus) |
 
 Not built yet, and listed in signoff/pending: the real-number model, the logic's bench around
@@ -59,5 +59,5 @@ CI (.ci/run) installs what it uses, builds the co-simulation and the synthesised
 source, runs `make check` and prints signoff/pending; the time it took is printed at its end and
 recorded below.
 
-CI time: 17 min 46 s on a clean clone (8 cores, 2026-12-22, before the power bench finished;
-the power bench alone takes about 14 minutes, in parallel with the others).
+CI time: 17 min 1 s on a clean clone (8 cores, 2026-12-22); the power bench alone takes about
+14 minutes of it, in parallel with the others.

@@ -45,13 +45,13 @@ fast_hot_cwcs cross the capacitance corner against the transistors (lc_fringe).
 | 1 ms window: late 5.9 keV error (%) | 0.82 | 0.42 | 1.19 | <= 3 | window |
 | 1 ms window: drift of the output (e-) | +7.4 | +7.0 | -24.8 | +-30 | window |
 | V_LG0 / V_HG0 at OUT (V) | 0.888 / 0.936 | 0.886 / 0.926 | 0.801 / 0.860 | V_LG0 >= 0.65, V_HG0 - V_LG0 <= 0.1 | hg_gain |
-| power, one event cycle (uW) | 81.9 (2) | | | <= 120 | power |
+| power, one event cycle (uW) | 81.2 (2) | | | <= 120 | power |
 
 (1) signoff sim of the cmp_thr bench at each corner with the development configuration,
 schematic, same netlists; CI runs this bench only for the 20 mismatch samples at tt.
-(2) by hand in a copy of the power bench's signoff run folder at tt (analog 75.65 uW from
-VDDA including the 1 uA reference, level shifters 0.02 uW, logic 6.27 uW with the sequencer as
-kit cells at transistor level); docs/notes/power-bench.md.
+(2) analog 75.66 uW from VDDA including the 1 uA reference, level shifters 0.02 uW, logic
+5.56 uW with the sequencer as kit cells at transistor level (tt only, as the row asks); the
+run is numerically fragile, docs/notes/power-bench.md.
 
 With the capacitance corner crossed (lc_fringe): V_LG0 0.804 V (slow_cold_cbcs) and 1.010 V
 (fast_hot_cwcs), V_HG0 - V_LG0 54 and 40 mV, misses 0, event error 0.33 % and 0.18 %, INL

@@ -15,7 +15,7 @@ otherwise.
 | R6 | next frame overwrote CRL before readout | hold state until rd in rtl/lc_seq.sv; lc_seq_tb checks no sampling switch closes between valid and rd | held in the RTL bench; accept reads each frame's levels in the hold state |
 | R7 | supply-step budget | supply_step: six channels in one frame, +10, -10 and 0 mV in each gain, two live sequencers (benches/lc_seq_live_pair.spice) | worst 2.2 e- (slow_cold), 20 e- allowed (CI) |
 | R8 | noise budget and input capacitance | noise bench (.noise with the servo; CDS weighting and the split from the per-source spectra in benches/noise_post.py) | 15.5 / 13.6 / 17.3 e- at tt / slow_cold / fast_hot (CI), after a 600 fF reservoir on SFO set the noise bandwidth; the mirrored bias reference is the largest source; the 10 e- goal is missed (docs/notes/hg-noise.md) |
-| R9 | d_cosim draws no power | benches/power.sp: the channel with build/lc_seq_syn.spice at transistor level, one event cycle | 81.9 uW at tt (analog 75.7, logic 6.3), by hand in the bench's run folder; docs/notes/power-bench.md |
+| R9 | d_cosim draws no power | benches/power.sp: the channel with build/lc_seq_syn.spice at transistor level, one event cycle | 81.2 uW at tt (analog 75.7, logic 5.6; CI); the run needs trapezoidal integration and stops on a collapsed step for some event times (docs/notes/power-bench.md) |
 | C1 | a 1 ms window lets DET, x and the comparator's node a drift by leakage | benches/window.sp: event mode with the product's 1 ms window (controls from the bench, since the live sequencer's clock makes 1 ms too slow), gmin 1e-18 S, a late 5.9 keV event; own rows window_misses, window_err, window_leak (+-30 e-) | fixed: no false flag at any corner; late event within 1.2 %; drift +7.4 / +7.0 / -24.8 e- at tt / slow_cold / fast_hot (CI) |
 | C2 | idle clock after SRL, SRH and AZ fall; THR/THL break-before-make; outputs straight from flip-flops | tests/rtl/lc_seq_tb.sv (Icarus, 305,894 checks, 0 failures); rtl/synth.tcl maps every output onto a flip-flop (docs/notes/seq-reset-high-flops.md) | held. In cmp_blk the comparator's COUT glitches in the 100 ns gap between THR opening and THL closing (the plate floats at the trip point); the sequencer ignores cout until two edges after arming, so the glitch is never sampled |
 | C3 | spread of the fringe capacitors C1, C2 (and the reset coupling) moves V_LG0 and V_HG0 | signoff/lc_fringe.toml: the kit's cap corner moves every cparasitic (C1, C2, the reset coupling, the wire loads: 0.9 at bcs, 1.1 at wcs), not the MIM alone; lc_fringe crosses it against the transistor extremes and runs accept, lg_lin and hg_gain with own rows | held: V_LG0 0.80 V (slow_cold_cbcs) and 1.01 V (fast_hot_cwcs), misses 0, errors 0.33 and 0.18 %, INL under 0.02 % FS (CI). The coupling half of the reset charge scales with the fringe too, so V_LG0 moves less than the case assumed |
