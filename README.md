@@ -59,5 +59,5 @@ CI (.ci/run) installs what it uses, builds the co-simulation and the synthesised
 source, runs `make check` and prints signoff/pending; the time it took is printed at its end and
 recorded below.
 
-CI time: 17 min 1 s on a clean clone (8 cores, 2026-12-22); the power bench alone takes about
-14 minutes of it, in parallel with the others.
+CI time: 16 min 22 s to 21 min 9 s over the last three runs on a clean clone (8 cores,
+2026-12-22); the power bench alone takes about 14 minutes of it, in parallel with the others.
