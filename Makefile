@@ -30,7 +30,7 @@ build:
 build/lc_seq_cosim.vvp: rtl/lc_seq.sv rtl/lc_seq_cosim.sv | build
 	$(IVERILOG) -s lc_seq_cosim -o $@ $^
 
-build/lc_seq_cosim2.vvp: rtl/lc_seq.sv rtl/lc_seq_cosim2.sv | build
+build/lc_seq_cosim2.vvp: rtl/lc_seq.sv rtl/lc_seq_cosim.sv rtl/lc_seq_cosim2.sv | build
 	$(IVERILOG) -s lc_seq_cosim2 -o $@ $^
 
 build/lc_seq_syn.json build/lc_seq_syn.v build/lc_seq_syn.stat &: rtl/lc_seq.sv rtl/synth.tcl | build
