@@ -1,73 +1,124 @@
 accept: the main function on transistors: gains from small pulses, then 5.9 and 22.2 keV events
-* The channel (benches/channel.inc) with the live sequencer, window 8 cycles, four frames in one
-* transient; each frame starts with a release of rst_n (mode set while rst_n is low) and ends,
-* after its held levels are read, with rst_n pulled low again:
-*   F1  0.2 us   mode 01 fixed high gain   600 e- at edge 43   read HS - HRH at 6.68 us
-*   F2  7.0 us   mode 10 fixed low gain   2000 e- at edge 43   read HS - HRL at 13.48 us
-*   F3 13.8 us   mode 00 event            1617 e- (5.9 keV) at edge 42.5, read at 21.30 us
-*   F4 21.6 us   mode 00 event            6086 e- (195 nA, 22.2 keV) at edge 42.5, read at 29.10 us
+* Two channels in one transient (benches/bench_chan.inc), each with its own live sequencer
+* (benches/lc_seq_live_pair.spice: the two lc_seq in one d_cosim), window 8 cycles, two frames;
+* each frame starts with a release of rst_n (modes set while rst_n is low) and ends, after its
+* held levels are read, with rst_n pulled low again:
+*   frame 1  0.2 us   A: mode 01 fixed high gain,  600 e- at edge 43  (A's high gain)
+*                     B: mode 10 fixed low gain,  2000 e- at edge 43  (B's low gain)
+*                     read HS - HRH (A) and HS - HRL (B) at 6.68 us
+*   frame 2  7.0 us   A: mode 00 event, 1617 e- (5.9 keV) at edge 42.5
+*                     B: mode 00 event, 6086 e- (195 nA, 22.2 keV) at edge 42.5
+*                     read at 14.50 us
+* So each event is judged against the small-pulse gain of its own channel, in the gain that it
+* must take (5.9 keV stays in high gain, 22.2 keV switches to low gain), with the same mismatch
+* draw; an event that takes the wrong gain is a miss, and its error is taken against the other
+* channel's gain of that kind.
 * Fixed frames sample a fixed count after arming (edges 59..64 with win 8, valid at 65), so the
 * gain pulses need no window; the gain of each is CDS over the injected charge (the pedestal is
 * left out here: it is 0.1 mV, under 0.5 e-, in benches/hg_gain.sp at tt).
+* Edge n after a release of rst_n at T is at T - 49.5 ns + n x 100 ns.
 * Charges: current drawn out of DET into VDDA, trapezoids of 1 ns edges and 4 ns top (5 ns at
-* half height); each frame's charge is printed from the source's integral (q1_e .. q4_e).
+* half height); each charge is printed from the source's integral (q1_e .. q4_e).
 * Prints: misses (each event without a flag or a valid sample, or in the wrong gain, and each
 * gain frame without a valid sample; 0 expected), worst_err_pct (each event's CDS against its
 * charge times the small-pulse gain of the gain that it took, worst of both), err59_pct,
-* err222_pct, hg_uv_e, lg_uv_e, v_lg0 and v_hg0 (OUT before SRL and SRH close in F1),
-* x_err_mv (|x - OUT| 1 us after GSW closes in F4: the low-gain switch conducts).
+* err222_pct, hg_uv_e, lg_uv_e, v_lg0 and v_hg0 (A's OUT before SRL and SRH close in frame 1),
+* x_err_mv (|x - OUT| of B 1 us after GSW closes in frame 2: the low-gain switch conducts).
 .param win=8
-.include $ROOT/benches/channel.inc
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/spice/lc_front.spice
+.include $ROOT/benches/bench_chan.inc
+.include $ROOT/benches/lc_seq_live_pair.spice
+.include $ROOT/benches/thresholds.inc
 vvdda vdda 0 {vdd}
-vrstn rstn_s 0 pwl(0 0 0.2u 0 0.201u {vddl} 6.8u {vddl} 6.801u 0 7.0u 0 7.001u {vddl}
-+ 13.6u {vddl} 13.601u 0 13.8u 0 13.801u {vddl} 21.4u {vddl} 21.401u 0 21.6u 0 21.601u {vddl})
-vm1 m1_s 0 pwl(0 0 6.9u 0 6.901u {vddl} 13.7u {vddl} 13.701u 0)
-vm0 m0_s 0 pwl(0 {vddl} 6.9u {vddl} 6.901u 0)
+vvddl vddl 0 {vddl}
+* thresholds, shared by both channels (one source each through 10 kohm, as the column)
+vtr tr0 0 {vthr}
+rtr tr0 vthr 10k
+ctr vthr 0 50f
+vtl tl0 0 {vthl}
+rtl tl0 vthl 10k
+ctl vthl 0 50f
+vth th0 0 {vthh}
+rth th0 vthh 10k
+cth vthh 0 50f
+* clock, reset and modes through 1 kohm; rd stays low (the hold keeps the samples until read)
+vclk clk_s 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
+rclk clk_s clk 1k
+vrstn rstn_s 0 pwl(0 0 0.2u 0 0.201u {vddl} 6.8u {vddl} 6.801u 0 7.0u 0 7.001u {vddl})
+rrstn rstn_s rstn 1k
 vrd rd_s 0 0
-* edge 43 of F1: 4.4505 us; of F2: 11.2505 us; edge 42.5 of F3: 18.0 us, of F4: 25.8 us
-idet det vdda pwl(0 0 4.45u 0 4.451u 19.22n 4.455u 19.22n 4.456u 0
-+ 11.25u 0 11.251u 64.09n 11.255u 64.09n 11.256u 0
-+ 18.0u 0 18.001u 51.81n 18.005u 51.81n 18.006u 0
-+ 25.8u 0 25.801u 195n 25.805u 195n 25.806u 0)
+rrd rd_s rd 1k
+* A: 01 then 00; B: 10 then 00 (changed at 6.9 us, while rst_n is low)
+vm0a m0a_s 0 pwl(0 {vddl} 6.9u {vddl} 6.901u 0)
+vm1b m1b_s 0 pwl(0 {vddl} 6.9u {vddl} 6.901u 0)
+vlo lo_s 0 0
+rm1a lo_s m1a 1k
+rm0a m0a_s m0a 1k
+rm1b m1b_s m1b 1k
+rm0b lo_s m0b 1k
+xseq vddl 0 clk rstn rd couta coutb m1a m0a m1b m0b
++ rsta gswa srla srha ssa aza thra thla thha flaga gaina valida
++ rstb gswb srlb srhb ssb azb thrb thlb thhb flagb gainb validb
++ lc_seq_live_pair win={win}
+xa vdda vddl 0 deta vthr vthl vthh rsta gswa srla srha ssa aza thra thla thha couta
++ hrla hrha hsa bench_chan
+xb vdda vddl 0 detb vthr vthl vthh rstb gswb srlb srhb ssb azb thrb thlb thhb coutb
++ hrlb hrhb hsb bench_chan
+* the logic's outputs FLAG GAIN VALID to the readout: 5 fF of wire each
+xwfa flaga 0 cparasitic c=5f
+xwga gaina 0 cparasitic c=5f
+xwva valida 0 cparasitic c=5f
+xwfb flagb 0 cparasitic c=5f
+xwgb gainb 0 cparasitic c=5f
+xwvb validb 0 cparasitic c=5f
+* frame 1, edge 43: 4.4505 us (A 600 e-, B 2000 e-); frame 2, edge 42.5: 11.2005 us
+* (A 5.9 keV = 1617 e-, B 22.2 keV = 6086 e-)
+ideta deta vdda pwl(0 0 4.45u 0 4.451u 19.22n 4.455u 19.22n 4.456u 0
++ 11.2u 0 11.201u 51.81n 11.205u 51.81n 11.206u 0)
+idetb detb vdda pwl(0 0 4.45u 0 4.451u 64.09n 4.455u 64.09n 4.456u 0
++ 11.2u 0 11.201u 195n 11.205u 195n 11.206u 0)
 .control
 set num_threads=1
-save v(hs) v(hrh) v(hrl) v(xch.out) v(xch.xcore.xfb.x) v(gsw) v(flag) v(gain) v(valid) @idet[current]
+save v(hsa) v(hrha) v(hrla) v(hsb) v(hrhb) v(hrlb) v(xa.xch.out) v(xb.xch.out)
++ v(xb.xch.xcore.xfb.x) v(gswb) v(flaga) v(gaina) v(valida) v(flagb) v(gainb) v(validb)
++ @ideta[current] @idetb[current]
 * uic: the run starts from power-up with rst_n low (docs/notes/op-with-open-switches.md)
-tran 1n 29.2u 0 10n uic
+tran 1n 14.55u 0 10n uic
 let vh = 0.6
-meas tran v_lg0 find v(xch.out) at=1.14u
-meas tran v_hg0 find v(xch.out) at=2.24u
-meas tran q1 integ @idet[current] from=4.4u to=4.5u
-meas tran q2 integ @idet[current] from=11.2u to=11.3u
-meas tran q3 integ @idet[current] from=17.95u to=18.05u
-meas tran q4 integ @idet[current] from=25.75u to=25.85u
+meas tran v_lg0 find v(xa.xch.out) at=1.14u
+meas tran v_hg0 find v(xa.xch.out) at=2.24u
+meas tran q1 integ @ideta[current] from=4.4u to=4.5u
+meas tran q2 integ @idetb[current] from=4.4u to=4.5u
+meas tran q3 integ @ideta[current] from=11.15u to=11.25u
+meas tran q4 integ @idetb[current] from=11.15u to=11.25u
 let q1_e = q1/1.602177e-19
 let q2_e = q2/1.602177e-19
 let q3_e = q3/1.602177e-19
 let q4_e = q4/1.602177e-19
 * held levels and logic outputs at each read
-meas tran hs1 avg v(hs) from=6.68u to=6.70u
-meas tran hrh1 avg v(hrh) from=6.68u to=6.70u
-meas tran va1 find v(valid) at=6.70u
-meas tran hs2 avg v(hs) from=13.48u to=13.50u
-meas tran hrl2 avg v(hrl) from=13.48u to=13.50u
-meas tran va2 find v(valid) at=13.50u
-meas tran hs3 avg v(hs) from=21.28u to=21.30u
-meas tran hrh3 avg v(hrh) from=21.28u to=21.30u
-meas tran hrl3 avg v(hrl) from=21.28u to=21.30u
-meas tran fl3 find v(flag) at=21.30u
-meas tran ga3 find v(gain) at=21.30u
-meas tran va3 find v(valid) at=21.30u
-meas tran hs4 avg v(hs) from=29.08u to=29.10u
-meas tran hrh4 avg v(hrh) from=29.08u to=29.10u
-meas tran hrl4 avg v(hrl) from=29.08u to=29.10u
-meas tran fl4 find v(flag) at=29.10u
-meas tran ga4 find v(gain) at=29.10u
-meas tran va4 find v(valid) at=29.10u
-* x against OUT 1 us after GSW closes in F4
-meas tran tg4 when v(gsw)=0.6 rise=1 td=25.8u
-meas tran xo4 find v(xch.xcore.xfb.x) at={tg4+1u}
-meas tran oo4 find v(xch.out) at={tg4+1u}
+meas tran hs1 avg v(hsa) from=6.68u to=6.70u
+meas tran hrh1 avg v(hrha) from=6.68u to=6.70u
+meas tran va1 find v(valida) at=6.70u
+meas tran hs2 avg v(hsb) from=6.68u to=6.70u
+meas tran hrl2 avg v(hrlb) from=6.68u to=6.70u
+meas tran va2 find v(validb) at=6.70u
+meas tran hs3 avg v(hsa) from=14.48u to=14.50u
+meas tran hrh3 avg v(hrha) from=14.48u to=14.50u
+meas tran hrl3 avg v(hrla) from=14.48u to=14.50u
+meas tran fl3 find v(flaga) at=14.50u
+meas tran ga3 find v(gaina) at=14.50u
+meas tran va3 find v(valida) at=14.50u
+meas tran hs4 avg v(hsb) from=14.48u to=14.50u
+meas tran hrh4 avg v(hrhb) from=14.48u to=14.50u
+meas tran hrl4 avg v(hrlb) from=14.48u to=14.50u
+meas tran fl4 find v(flagb) at=14.50u
+meas tran ga4 find v(gainb) at=14.50u
+meas tran va4 find v(validb) at=14.50u
+* x against OUT in B 1 us after GSW closes in frame 2
+meas tran tg4 when v(gswb)=0.6 rise=1 td=11.2u
+meas tran xo4 find v(xb.xch.xcore.xfb.x) at={tg4+1u}
+meas tran oo4 find v(xb.xch.out) at={tg4+1u}
 let x_err_mv = 1000*abs(xo4 - oo4)
 let hg_uv_e = 1e6*(hs1 - hrh1)/q1_e
 let lg_uv_e = 1e6*(hs2 - hrl2)/q2_e

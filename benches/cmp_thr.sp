@@ -2,8 +2,8 @@ cmp_thr: comparator thresholds in high-gain electrons, from a slow charge ramp a
 * The channel's analog part (spice/lc_front.spice) with the bench's detector, bias and thresholds
 * as in benches/channel.inc. The controls come from the bench, not from the live sequencer:
 * a threshold needs a slow ramp of several microseconds after the auto-zero, and the clock and
-* co-simulation of the live sequencer make a channel transient about ten times slower (1.5 min
-* for 14 us against about 9 s here), too slow for 20 mismatch samples in CI. The bench keeps the sequencer's order and
+* co-simulation of the live sequencer make a channel transient about three times slower (27 s
+* for the 14.45 us of hg_gain against about 9 s here), too slow for 20 mismatch samples in CI. The bench keeps the sequencer's order and
 * its 100 ns grid (rtl/lc_seq.sv), with at least one idle cycle between two changes.
 * Each control: a 1.2 V PWL source with 1 ns edges through 1 kohm into a kit sg13g2_buf_1 on
 * VDDL (as the sequencer's output buffers), then into lc_front's level shifter.

@@ -1,8 +1,8 @@
 * lc_seq_live: the sequencer lc_seq (rtl/lc_seq.sv) running live inside the analog
 * simulator, through ngspice's d_cosim and Icarus (build/lc_seq_cosim.vvp, `make rtl`).
 *
-* Performance note: 1.2 V logic supply VDDL; every port enters and leaves through a kit
-* sg13g2_buf_1 on VDDL, so the channel sees real cell edges (about 0.1 ns into 10 fF,
+* Performance note: 1.2 V logic supply VDDL; every port but the clock enters and leaves
+* through a kit sg13g2_buf_1 on VDDL, so the channel sees real cell edges (about 0.1 ns into 10 fF,
 * benches/seq_smoke.sp); the sequence itself and its cycle table are those of
 * rtl/lc_seq.sv (tests/rtl/lc_seq_tb.sv; benches/seq_smoke.sp prints seq_errors).
 * Logic power is not modelled here: the gate-level twin lc_seq_gates
@@ -18,16 +18,20 @@
 * Outputs: RST GSW SRL SRH SS AZ THR THL THH (1 = switch closed), FLAG GAIN VALID.
 .subckt lc_seq_live VDDL VSS CLK RSTN RD COUT RST GSW SRL SRH SS AZ THR THL THH FLAG GAIN VALID
 + mode=0 win=64
-* Inputs: a kit buffer each (the logic's real input load and edge), then a bridge.
-xiclk clk_b CLK VDDL VSS sg13g2_buf_1 $ clock: buffered once, as the gate-level twin
+* Inputs but the clock: a kit buffer each (the logic's real input load and edge), then a bridge.
+* clock: the bridge reads the pin itself, loaded as the logic's clock input (a kit
+* sg13g2_buf_1's pin A, 2.3 fF in the kit's typical Liberty) and its route; a kit buffer
+* here switched every 50 ns and took over half of a channel bench's run time while it
+* drove only the bridge (docs/notes/slow-channel-bench.md). The gate-level twin keeps it.
+xlclk CLK VSS cparasitic c=2.3f
 xirstn rstn_b RSTN VDDL VSS sg13g2_buf_1 $ asynchronous reset, active low
 xird rd_b RD VDDL VSS sg13g2_buf_1 $ readout done (level)
 xicout cout_b COUT VDDL VSS sg13g2_buf_1 $ comparator decision
-xwclk clk_b VSS cparasitic c=5f $ wire to the bridge: short local route (estimate)
+xwclk CLK VSS cparasitic c=5f $ wire to the bridge: short local route (estimate)
 xwrstn rstn_b VSS cparasitic c=5f
 xwrd rd_b VSS cparasitic c=5f
 xwcout cout_b VSS cparasitic c=5f
-aadc [clk_b rstn_b rd_b cout_b] [dclk drstn drd dcout] seqadc
+aadc [CLK rstn_b rd_b cout_b] [dclk drstn drd dcout] seqadc
 .model seqadc adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=10p fall_delay=10p
 * Configuration: constant digital inputs from the parameters (digital pull cells, no
 * analog node). An out-of-range value names a model that does not exist, so the
@@ -145,16 +149,20 @@ xovalid VALID valid_a VDDL VSS sg13g2_buf_1
 * RSTN is low, as rtl/lc_seq.sv asks). Everything else as lc_seq_live above.
 .subckt lc_seq_live_pins VDDL VSS CLK RSTN RD COUT M1 M0 RST GSW SRL SRH SS AZ THR THL THH FLAG GAIN VALID
 + win=64
-* Inputs: a kit buffer each (the logic's real input load and edge), then a bridge.
-xiclk clk_b CLK VDDL VSS sg13g2_buf_1 $ clock: buffered once, as the gate-level twin
+* Inputs but the clock: a kit buffer each (the logic's real input load and edge), then a bridge.
+* clock: the bridge reads the pin itself, loaded as the logic's clock input (a kit
+* sg13g2_buf_1's pin A, 2.3 fF in the kit's typical Liberty) and its route; a kit buffer
+* here switched every 50 ns and took over half of a channel bench's run time while it
+* drove only the bridge (docs/notes/slow-channel-bench.md). The gate-level twin keeps it.
+xlclk CLK VSS cparasitic c=2.3f
 xirstn rstn_b RSTN VDDL VSS sg13g2_buf_1 $ asynchronous reset, active low
 xird rd_b RD VDDL VSS sg13g2_buf_1 $ readout done (level)
 xicout cout_b COUT VDDL VSS sg13g2_buf_1 $ comparator decision
-xwclk clk_b VSS cparasitic c=5f $ wire to the bridge: short local route (estimate)
+xwclk CLK VSS cparasitic c=5f $ wire to the bridge: short local route (estimate)
 xwrstn rstn_b VSS cparasitic c=5f
 xwrd rd_b VSS cparasitic c=5f
 xwcout cout_b VSS cparasitic c=5f
-aadc [clk_b rstn_b rd_b cout_b] [dclk drstn drd dcout] seqadc
+aadc [CLK rstn_b rd_b cout_b] [dclk drstn drd dcout] seqadc
 .model seqadc adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=10p fall_delay=10p
 * Configuration: constant digital inputs from the parameters (digital pull cells, no
 * analog node). An out-of-range value names a model that does not exist, so the

@@ -4,8 +4,8 @@
 * simulation in a process, so a run that needs two sequencers takes this pair instead of two
 * lc_seq_live instances.
 *
-* As lc_seq_live_pins (benches/lc_seq_live.spice), twice: every port enters and leaves through
-* a kit sg13g2_buf_1 on VDDL. Shared inputs CLK RSTN RD (one buffer each) and the parameter win;
+* As lc_seq_live_pins (benches/lc_seq_live.spice), twice: every port but the clock enters and
+* leaves through a kit sg13g2_buf_1 on VDDL. Shared inputs CLK RSTN RD and the parameter win;
 * each sequencer (A, B) has its own COUT and mode pins M1 M0 (1.2 V logic; change a mode only
 * while RSTN is low) and its own outputs RST GSW SRL SRH SS AZ THR THL THH FLAG GAIN VALID.
 * The deck must define .param vddl, include the kit's standard cells and capacitor models.
@@ -13,8 +13,12 @@
 + RST_A GSW_A SRL_A SRH_A SS_A AZ_A THR_A THL_A THH_A FLAG_A GAIN_A VALID_A
 + RST_B GSW_B SRL_B SRH_B SS_B AZ_B THR_B THL_B THH_B FLAG_B GAIN_B VALID_B
 + win=64
-* Inputs: a kit buffer each (the logic's real input load and edge), then a bridge.
-xiclk clk_b CLK VDDL VSS sg13g2_buf_1 $ clock: buffered once, as the gate-level twin
+* Inputs but the clock: a kit buffer each (the logic's real input load and edge), then a bridge.
+* clock: the bridge reads the pin itself, loaded as the logic's clock input (a kit
+* sg13g2_buf_1's pin A, 2.3 fF in the kit's typical Liberty) and its route; a kit buffer
+* here switched every 50 ns and took over half of a channel bench's run time while it
+* drove only the bridge (docs/notes/slow-channel-bench.md). The gate-level twin keeps it.
+xlclk CLK VSS cparasitic c=2.3f
 xirstn rstn_b RSTN VDDL VSS sg13g2_buf_1 $ asynchronous reset, active low, both sequencers
 xird rd_b RD VDDL VSS sg13g2_buf_1 $ readout done (level), both sequencers
 xicouta couta_b COUT_A VDDL VSS sg13g2_buf_1 $ comparator decision of A's channel
@@ -23,12 +27,12 @@ xim1a m1a_b M1_A VDDL VSS sg13g2_buf_1
 xim0a m0a_b M0_A VDDL VSS sg13g2_buf_1
 xim1b m1b_b M1_B VDDL VSS sg13g2_buf_1
 xim0b m0b_b M0_B VDDL VSS sg13g2_buf_1
-xwclk clk_b VSS cparasitic c=5f $ wires to the bridge: short local routes (estimate)
+xwclk CLK VSS cparasitic c=5f $ wires to the bridge: short local routes (estimate)
 xwrstn rstn_b VSS cparasitic c=5f
 xwrd rd_b VSS cparasitic c=5f
 xwcouta couta_b VSS cparasitic c=5f
 xwcoutb coutb_b VSS cparasitic c=5f
-aadc [clk_b rstn_b rd_b couta_b coutb_b m1a_b m0a_b m1b_b m0b_b]
+aadc [CLK rstn_b rd_b couta_b coutb_b m1a_b m0a_b m1b_b m0b_b]
 + [dclk drstn drd dcouta dcoutb dm1a dm0a dm1b dm0b] seqadc
 .model seqadc adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=10p fall_delay=10p
 * the window: constant digital inputs from the parameter (digital pull cells, no analog node);

@@ -22,22 +22,10 @@ supply_step: move of the CDS output for +10 mV and -10 mV steps of VDDA during i
 .param win=8
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/lc_front.spice
+.include $ROOT/benches/bench_chan.inc
 .include $ROOT/benches/lc_seq_live_pair.spice
 .include $ROOT/benches/thresholds.inc
 
-* one channel on its bench: lc_front, its detector, its bias source, the loads of its outputs
-.subckt ss_chan VDDA VDDL VSS DET VTHR VTHL VTHH RST GSW SRL SRH SS AZ THR THL THH COUT HRL HRH HS
-cdet DET VDDA 4f
-iref VDDA iref 1u
-riref VDDA iref 10meg
-xch VDDA VDDL VSS DET iref VTHR VTHL VTHH RST GSW SRL SRH SS AZ THR THL THH COUT HRL HRH HS lc_front
-* readout lines of the held levels: 5 fF of wire each
-xwhrl HRL VSS cparasitic c=5f
-xwhrh HRH VSS cparasitic c=5f
-xwhs HS VSS cparasitic c=5f
-* COUT: its wire to the logic (the logic's input buffer is the sequencer's or the one below)
-xwcout COUT VSS cparasitic c=3f
-.ends ss_chan
 
 vvddl vddl 0 {vddl}
 * thresholds, shared by the six channels (one source each through 10 kohm, as the column)
@@ -78,13 +66,13 @@ xseq vddl 0 clk rstn rd couthz coutlz m1h m0h m1l m0l
 + rsth gswh srlh srhh ssh azh thrh thlh thhh flagh gainh validh
 + rstl gswl srll srhl ssl azl thrl thll thhl flagl gainl validl
 + lc_seq_live_pair win={win}
-xhp vdhp vddl 0 dethp vthr vthl vthh rsth gswh srlh srhh ssh azh thrh thlh thhh couthp hrlhp hrhhp hshp ss_chan
-xhm vdhm vddl 0 dethm vthr vthl vthh rsth gswh srlh srhh ssh azh thrh thlh thhh couthm hrlhm hrhhm hshm ss_chan
-xhz vdhz vddl 0 dethz vthr vthl vthh rsth gswh srlh srhh ssh azh thrh thlh thhh couthz hrlhz hrhhz hshz ss_chan
+xhp vdhp vddl 0 dethp vthr vthl vthh rsth gswh srlh srhh ssh azh thrh thlh thhh couthp hrlhp hrhhp hshp bench_chan
+xhm vdhm vddl 0 dethm vthr vthl vthh rsth gswh srlh srhh ssh azh thrh thlh thhh couthm hrlhm hrhhm hshm bench_chan
+xhz vdhz vddl 0 dethz vthr vthl vthh rsth gswh srlh srhh ssh azh thrh thlh thhh couthz hrlhz hrhhz hshz bench_chan
 * low gain
-xlp vdlp vddl 0 detlp vthr vthl vthh rstl gswl srll srhl ssl azl thrl thll thhl coutlp hrllp hrhlp hslp ss_chan
-xlm vdlm vddl 0 detlm vthr vthl vthh rstl gswl srll srhl ssl azl thrl thll thhl coutlm hrllm hrhlm hslm ss_chan
-xlz vdlz vddl 0 detlz vthr vthl vthh rstl gswl srll srhl ssl azl thrl thll thhl coutlz hrllz hrhlz hslz ss_chan
+xlp vdlp vddl 0 detlp vthr vthl vthh rstl gswl srll srhl ssl azl thrl thll thhl coutlp hrllp hrhlp hslp bench_chan
+xlm vdlm vddl 0 detlm vthr vthl vthh rstl gswl srll srhl ssl azl thrl thll thhl coutlm hrllm hrhlm hslm bench_chan
+xlz vdlz vddl 0 detlz vthr vthl vthh rstl gswl srll srhl ssl azl thrl thll thhl coutlz hrllz hrhlz hslz bench_chan
 * the COUT of the p and m channels into a kit buffer each (the input that their logic would have)
 xbhp bhp couthp vddl 0 sg13g2_buf_1
 xbhm bhm couthm vddl 0 sg13g2_buf_1

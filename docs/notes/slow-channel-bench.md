@@ -27,6 +27,33 @@ benches whose judged figures are differences of channels or of levels that share
 steps (lg_lin, supply_step: there, worst_e 1.254 against 1.261 e- with trtol 1, at tt), and not
 in hg_gain or accept, which print v_lg0 and v_hg0.
 
-**Still open.** accept (about 4 minutes) and supply_step (six channels in one 6.75 us frame,
-about 2.6 minutes with xtrtol 7) are over the 2-minute aim; power (the sequencer as kit cells at
-transistor level) takes far longer (see benches/power.sp's run time in the README).
+**Third cause.** The live sequencer's clock entered through a kit sg13g2_buf_1 before the
+bridge to the co-simulation. That buffer switched at every clock edge, 20 times a
+microsecond, and its sub-100 ps internal edges set the time step around each edge, where the
+channel itself was quiet. In a 7 us copy of the accept deck (frame 1 only) at tt, by hand in a
+copy of the signoff run folder (schematic), 85 % of the time points lay within 6 ns after a
+clock edge, 73 a cycle when nothing else moved:
+
+| clock input of lc_seq_live | time points | wall | v_hg0 (V) | CDS of 600 e- (mV) |
+|---|---|---|---|---|
+| through the kit buffer | 8037 | 29.9 s | 0.93646 | 170.561 |
+| the pin read by the bridge, loaded by 2.3 fF + 5 fF | 4658 | 13.4 s | 0.93756 | 170.657 |
+
+**Fix.** The bridge reads the clock pin itself; the pin keeps the load of the logic's clock
+input (2.3 fF, pin A of sg13g2_buf_1 in the kit's typical Liberty) and its 5 fF route, and is
+still driven through 1 kohm with 1 ns edges. The gate-level twin (benches/lc_seq_gates.spice,
+the power bench) keeps its clock buffer: there it is part of the logic whose power is measured.
+The other inputs (reset, rd, COUT, modes) keep their buffers: they switch a few times a frame.
+The accept bench also went from one channel in four frames (29 us) to two channels with two
+live sequencers in two frames (14.55 us), each event judged against its own channel's
+small-pulse gain. Wall times of `signoff sim signoff/lobe_charge.toml BENCH --corner tt`
+(schematic, 2026-12-22, up to seven such runs at once on 8 cores):
+
+| bench | before | after |
+|---|---|---|
+| hg_gain | 64 s | 27 s (gain 284.33 -> 284.45 uV/e-, v_hg0 0.9365 -> 0.9350 V) |
+| accept | 123 s (29 us, one channel) | 56 s (14.55 us, two channels; worst error 0.46 -> 0.43 %) |
+| supply_step | 124 s | 51 s (worst_e 0.9065 -> 0.9065 e-) |
+
+**Still open.** The power bench (the sequencer as 2652 kit-cell transistors) stays far over two
+minutes: docs/notes/power-bench.md.
