@@ -42,8 +42,10 @@ ctl vthl 0 50f
 vth th0 0 {vthh}
 rth th0 vthh 10k
 cth vthh 0 50f
-* clock 10 MHz, 1 ns edges, reset released at 200 ns, rd high from 300 ns, each through 1 kohm
-vclk clk_s 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
+* clock 10 MHz, 0.2 ns edges, reset released at 200 ns, rd high from 300 ns, each through 1 kohm
+* (with 1 ns clock edges every integration method tried stopped on a collapsed step at some
+* clock edge; with 0.2 ns edges gear runs through: docs/notes/power-bench.md)
+vclk clk_s 0 pulse(0 {vddl} 50n 0.2n 0.2n 49.8n 100n)
 rclk clk_s clk 1k
 vrstn rstn_s 0 pwl(0 0 200n 0 201n {vddl})
 rrstn rstn_s rstn 1k
@@ -73,10 +75,10 @@ set num_threads=1
 save v(rst) v(flag) v(valid) v(gain) i(vvdda) i(vvddlc) i(vvddls) v(vdda) v(vddlc) v(vddls)
 * uic: the run starts from power-up with rst_n low (the channel's floating switch nodes defeat
 * .op: docs/notes/op-with-open-switches.md); a step of at most 5 ns, as seq_smoke_gates.sp.
-* Trapezoidal integration: with gear the step collapsed at a falling clock edge (1.0 us, tt);
-* KLU: about 3000 kit-cell transistors, half the run time of the default solver
-* (docs/notes/power-bench.md)
-option method=trap
+* Gear integration, as every other bench: trapezoidal integration under-read the logic's energy
+* by a factor of about 2.6 (5.6 against 14.5 uW) and scattered with the tolerances, since it
+* does not damp the cells' fast modes; KLU: about 3000 kit-cell transistors, half the run time
+* of the default solver (docs/notes/power-bench.md)
 option klu
 tran 1n 7.9u 0 5n uic
 let vh = 0.6

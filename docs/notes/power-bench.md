@@ -46,6 +46,60 @@ logic_uw 5.56, total_uw 81.24 at tt (schematic, by hand in the signoff run folde
 4.37 us it stopped at 5.10 us. The run is deterministic, so CI repeats it, but any change of
 the netlist can bring the stop back: the cause inside the solver is not found.
 
-**Still open.** The run takes about 14 minutes, far over the 2-minute aim for one bench: the
-kit-cell netlist at transistor level is the bench's purpose (the co-simulated sequencer draws
-no power), so the bench runs once, at tt, as its row asks.
+**Fourth failure: the logic's energy was wrong.** The trapezoidal runs that went through read
+logic_uw = 5.6 uW. Copies of the deck run by hand at tt (schematic, signoff's run folder,
+2026-12-22) for 2 us, the logic's energy integrated from 0.5 to 2.0 us (no event yet):
+
+| integration | time points | logic energy, 0.5 to 2.0 us | as power |
+|---|---|---|---|
+| trap, reltol 1e-3 (the deck as it was) | 1237 | 4.97 pJ | 3.3 uW |
+| trap, abstol 1e-10, vntol 1e-5 | 1237 | 6.08 pJ | 4.1 uW |
+| trap, trtol 20 | 972 | 10.1 pJ | 6.7 uW |
+| trap, reltol 1e-2 | 862 | 32.3 pJ | 21.5 uW |
+| trap damped (xmu 0.4), reltol 1e-3 | 1274 | 22.2 pJ | 14.8 uW |
+| trap damped (xmu 0.4), reltol 3e-3 | 941 | 21.8 pJ | 14.5 uW |
+| gear, reltol 1e-3 | 1692 | 21.2 pJ | 14.1 uW |
+
+Plain trapezoidal integration scatters by a factor of 6 with the tolerances; the damped and
+gear runs agree within 5 %. The kit's typical Liberty agrees with them: the clock pin of
+sg13g2_dfrbp_1 takes 0.011 pJ rising and 0.021 pJ falling, so 35 flip-flops at 10 MHz draw
+11.2 uW, and the clock net (35 pins of 2.8 fF and about 24 fF of wire estimate, at 1.2 V)
+about 1.8 uW more.
+benches/seq_smoke_gates.sp (gear, the logic alone) read 14.0 uW up to its own stop. So the
+logic draws about 14.5 uW, not 5.6, and the channel about 90 uW, not 81 (still under 120).
+
+**Cause.** Trapezoidal integration does not damp a mode much faster than its step (it is not
+L-stable); the kit cells' internal nodes switch in tens of picoseconds, the sampled supply
+current rings from point to point, and its integral depends on where the points fall. The
+earlier two-solver comparison (above: 9 % apart) had only compared two trapezoidal runs.
+
+**Fifth look at the step collapse.** With gear or damped trap, every full run stopped at some
+clock edge: gear at 6.00 us (node clk), damped trap (xmu 0.4) at 4.20 us (clk) whatever the event
+time (4.40, 4.43, 4.46, 4.49 us), xmu 0.35 at 1.00 us, xmu 0.45 at 1.90 us, backward Euler
+(gear, maxord 1) at 3.80 us; a clock edge of 2 ns at 0.70 us (xseq.xiclk.net1). The stops sit a
+few tenths of a nanosecond into a clock edge, most on its falling side, and name the clock
+input node or the first node after it. A small deck repeats it: the clock through 1 kohm into
+one sg13g2_buf_1 that clocks 35 sg13g2_dfrbp_1 (gear, reltol 1e-3) stopped at 3.70 us on node
+clk; the same deck ran 8 us with the clock pin driven straight from the source, and also with
+0.1 ns source edges; with the kit's PSP gate parameter rint set to 0 in a copy of the model
+cards it stopped at the same point. But in the full deck the node named moves with what is
+changed: with the clock, reset and rd fed by a kit sg13g2_buf_4 from the source, the stop came
+at 0.30 us (xclkdrv.net1, damped trap) and 3.25 us (gear); with 0.2 ns edges and damped trap
+and the event at 4.40 us, at 4.65 us on rstn, a node that no longer moves. The mechanism is not
+found.
+
+**Fix (weak, as before).** Gear, as every other bench, with 0.2 ns clock edges (a kit cell's own
+edges are about 0.1 ns) runs through: analog_uw 75.64, shifter_uw 0.019, logic_uw 14.53,
+total_uw 90.18 at tt (by hand in a copy of the signoff run folder, 10 min with seven other runs
+at once); damped trap with the same edges gave 75.68 / 0.019 / 14.21 / 89.92. The run is
+deterministic, so CI repeats it, but a change of the netlist can bring the stop back: the
+logic-only benches/seq_smoke_gates.sp (gear, `make seq-smoke-gates`, not in CI) stops at 2.1 us
+with 1 ns clock edges and at 4.05 us (node xseq.clk_b) with 0.2 ns edges.
+
+**Still open.** The cause of the collapse. And the run takes about 8 to 10 minutes, far over
+the 2-minute aim for one bench at one corner: a Newton iteration loads the sequencer's 2652
+kit-cell transistors (16 ms an iteration), and one event cycle (7.25 us) needs about 5000 to
+6700 time points at reltol 1e-3. Looser tolerances cut the points by up to a third but either
+stopped on a collapsed step or moved the logic's energy (table above), and the kit-cell
+netlist at transistor level is the bench's purpose (the co-simulated sequencer draws no
+power), so the bench runs once, at tt, as its row asks; signoff/pending lists its time.
