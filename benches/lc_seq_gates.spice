@@ -3,8 +3,9 @@
 * same ports, parameters and input/output buffers as lc_seq_live.
 *
 * Performance note: 1.2 V logic supply VDDL; 272 kit cells of which 35 flip-flops
-* (build/lc_seq_syn.stat); average VDDL power over a whole sequence and the sequence
-* itself from benches/seq_smoke_gates.sp (logic_uw, seq_errors).
+* (build/lc_seq_syn.stat); VDDL power 14.5 uW over one event cycle at tt in the channel
+* (benches/power.sp, logic_uw); the sequence itself from benches/seq_smoke_gates.sp
+* (seq_errors), which stops on a collapsed time step (docs/notes/power-bench.md).
 *
 * Parameters: mode (0 event, 1 fixed high gain, 2 fixed low gain, 3 as 1) and win
 * (0..16383 cycles; 0 wraps round to 16384), tied by kit tie cells chosen here.

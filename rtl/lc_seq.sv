@@ -1,10 +1,11 @@
 // lc_seq: the sequencer of one lobe-charge channel.
 //
 // Performance note: 1.2 V logic (VDDL), one 10 MHz clock (100 ns), 35 flip-flops
-// (state 5, count 14, outputs 12, two 2-flop synchronisers); kit cells and
-// VDDL power from the gate-level bench benches/seq_smoke_gates.sp (logic_uw),
-// sequence checked by tests/rtl/lc_seq_tb.sv (Icarus) and, live in the analog
-// simulator, by benches/seq_smoke.sp (seq_errors).
+// (state 5, count 14, outputs 12, two 2-flop synchronisers); kit cells from
+// build/lc_seq_syn.stat; VDDL power 14.5 uW over one event cycle at tt from the
+// power bench benches/power.sp (logic_uw, the synthesised netlist at transistor
+// level); sequence checked by tests/rtl/lc_seq_tb.sv (Icarus) and, live in the
+// analog simulator, by benches/seq_smoke.sp (seq_errors).
 //
 // Outputs (all straight from flip-flops; 1 = switch closed / true):
 //   rst    CSA reset switch

@@ -2,20 +2,20 @@
 
 One line for each finding of the design review of the plan (R1 to R9) and for each case of the
 second review (C1 to C3), with the bench or test that answers it and its result now. Figures
-are schematic runs of `signoff run` in CI on a clean clone on 2026-12-22 unless the line says
+are schematic runs of `signoff run` in CI on a clean clone on 2026-12-23 unless the line says
 otherwise.
 
 | id | finding | answered by | result now |
 |---|---|---|---|
-| R1 | a PMOS gain switch cannot pass V_LG0 | spice/lc_fb.spice: NMOS switch with a dummy on GSWB; accept prints x_err_mv | both events land within 0.46 % at tt, 0.32 % slow_cold, 0.61 % fast_hot (accept, CI); x follows OUT once GSW closes (x_err_mv in accept's log) |
-| R2 | charge left on x by GSW eats the high-gain range | hg_gain and accept print v_lg0 and v_hg0; lc_fringe's row fringe_hg0_step | V_HG0 - V_LG0 = 48 mV at tt, 40 slow_cold, 59 fast_hot (hg_gain, CI), 54 and 40 mV with the capacitance corner crossed, after the dummy went to 0.4u (it was 101 mV at fast_hot with the SFO reservoir; docs/notes/gain-switch-dummy.md) |
+| R1 | a PMOS gain switch cannot pass V_LG0 | spice/lc_fb.spice: NMOS switch with a dummy on GSWB; accept prints x_err_mv | both events land within 0.43 % at tt, 0.35 % slow_cold, 0.64 % fast_hot (accept, CI); x follows OUT within 0.002 mV 1 us after GSW closes (x_err_mv) |
+| R2 | charge left on x by GSW eats the high-gain range | hg_gain and accept print v_lg0 and v_hg0; lc_fringe's row fringe_hg0_step | V_HG0 - V_LG0 = 47 mV at tt, 40 slow_cold, 60 fast_hot (hg_gain, CI), 54 and 40 mV with the capacitance corner crossed, after the dummy went to 0.4u (it was 101 mV at fast_hot with the SFO reservoir; docs/notes/gain-switch-dummy.md) |
 | R3 | charge sign and size; COUT polarity | accept: current drawn out of DET into VDDA, charge printed from the source's integral, COUT through a kit buffer | q4_e = 6085 e- for 195 nA; both events flag at every corner |
-| R4 | fixed modes and the window; gain pulse sizes | rtl/lc_seq.sv win input; tests/rtl/lc_seq_tb.sv; gain pulses 600 and 2000 e- in accept and supply_step | fixed modes sample at a fixed count (lc_seq_tb, 0 failures); accept simulates 29 us in four frames (about 4 minutes), over the 15 us and 2-minute aims: open |
+| R4 | fixed modes and the window; gain pulse sizes | rtl/lc_seq.sv win input; tests/rtl/lc_seq_tb.sv; gain pulses 600 and 2000 e- in accept and supply_step | fixed modes sample at a fixed count (lc_seq_tb, 0 failures); accept runs two channels with two live sequencers in two frames (14.55 us, 56 s at tt by `signoff sim`), each event against its own channel's small-pulse gain; every channel bench is under 15 us and about a minute at one corner |
 | R5 | AC benches without an operating point | benches/noise.sp and benches/loop.sp: a transient sets the level, a bench-only DC servo through a very large inductor holds it (open at every analysed frequency), op_error_mv fails the bench above 10 mV | op_error_mv under 0.005 mV at every corner (CI) |
 | R6 | next frame overwrote CRL before readout | hold state until rd in rtl/lc_seq.sv; lc_seq_tb checks no sampling switch closes between valid and rd | held in the RTL bench; accept reads each frame's levels in the hold state |
 | R7 | supply-step budget | supply_step: six channels in one frame, +10, -10 and 0 mV in each gain, two live sequencers (benches/lc_seq_live_pair.spice) | worst 2.2 e- (slow_cold), 20 e- allowed (CI) |
 | R8 | noise budget and input capacitance | noise bench (.noise with the servo; CDS weighting and the split from the per-source spectra in benches/noise_post.py) | 15.5 / 13.6 / 17.3 e- at tt / slow_cold / fast_hot (CI), after a 600 fF reservoir on SFO set the noise bandwidth; the mirrored bias reference is the largest source; the 10 e- goal is missed (docs/notes/hg-noise.md) |
-| R9 | d_cosim draws no power | benches/power.sp: the channel with build/lc_seq_syn.spice at transistor level, one event cycle | 81.2 uW at tt (analog 75.7, logic 5.6; CI); the run needs trapezoidal integration and stops on a collapsed step for some event times (docs/notes/power-bench.md) |
+| R9 | d_cosim draws no power | benches/power.sp: the channel with build/lc_seq_syn.spice at transistor level, one event cycle | 90.2 uW at tt (analog 75.6, logic 14.5; CI), with gear integration and 0.2 ns clock edges; the earlier 81.2 uW came from trapezoidal integration, which under-read the logic 2.6x (against gear, damped trap and the kit's Liberty); the step still collapses at some clock edge with other settings, cause not found, and the run takes about 10 min (docs/notes/power-bench.md; signoff/pending) |
 | C1 | a 1 ms window lets DET, x and the comparator's node a drift by leakage | benches/window.sp: event mode with the product's 1 ms window (controls from the bench, since the live sequencer's clock makes 1 ms too slow), gmin 1e-18 S, a late 5.9 keV event; own rows window_misses, window_err, window_leak (+-30 e-) | fixed: no false flag at any corner; late event within 1.2 %; drift +7.4 / +7.0 / -24.8 e- at tt / slow_cold / fast_hot (CI) |
 | C2 | idle clock after SRL, SRH and AZ fall; THR/THL break-before-make; outputs straight from flip-flops | tests/rtl/lc_seq_tb.sv (Icarus, 305,894 checks, 0 failures); rtl/synth.tcl maps every output onto a flip-flop (docs/notes/seq-reset-high-flops.md) | held. In cmp_blk the comparator's COUT glitches in the 100 ns gap between THR opening and THL closing (the plate floats at the trip point); the sequencer ignores cout until two edges after arming, so the glitch is never sampled |
 | C3 | spread of the fringe capacitors C1, C2 (and the reset coupling) moves V_LG0 and V_HG0 | signoff/lc_fringe.toml: the kit's cap corner moves every cparasitic (C1, C2, the reset coupling, the wire loads: 0.9 at bcs, 1.1 at wcs), not the MIM alone; lc_fringe crosses it against the transistor extremes and runs accept, lg_lin and hg_gain with own rows | held: V_LG0 0.80 V (slow_cold_cbcs) and 1.01 V (fast_hot_cwcs), misses 0, errors 0.33 and 0.18 %, INL under 0.02 % FS (CI). The coupling half of the reset charge scales with the fringe too, so V_LG0 moves less than the case assumed |
@@ -26,4 +26,6 @@ Found while building the benches (not in either review):
 |---|---|---|---|
 | N1 | the THH plate's 2.2 V step pulled the bare SFO to 0.8 V and the comparator's node a to -0.5 V; its junctions conducted and moved the high threshold with the history | cmp_thr; 600 fF MIM reservoir on SFO (spice/lc_sf.spice) | high threshold 2205 / 2405 / 2003 e- (target 2192), node a stays above ground (docs/notes/cmp-high-threshold-step.md) |
 | N2 | the input device runs at gm/ID 4.8 (12.6 uA), not the planned moderate inversion | noise bench operating point | comment corrected in spice/lc_csa.spice; a wider device is open (noise goal) |
-| N3 | the CSA's own DC gain is 54.5 to 59.4 dB at V_LG0 (loop bench, a0_lg_db), under the plan's 66 dB (2000) budget | accept (gain from 600 e- against 5.9 keV) and lg_lin | the purpose of the budget holds: event errors 0.32 to 0.61 %, INL under 0.05 % FS (CI); the budget itself is missed and stays open |
+| N3 | the CSA's own DC gain is 54.5 to 59.4 dB at V_LG0 (loop bench, a0_lg_db), under the plan's 66 dB (2000) budget | accept (gain from 600 e- against 5.9 keV) and lg_lin | the purpose of the budget holds: event errors 0.35 to 0.64 %, INL under 0.05 % FS (CI); the budget itself is missed and stays open |
+| N4 | the live sequencer's clock entered through a kit buffer that switched every 50 ns and set the time step where the channel was quiet: channel benches of 1 to 2 minutes at one corner, accept (29 us) about 2 to 4 | benches/lc_seq_live.spice and lc_seq_live_pair.spice: the bridge reads the clock pin, loaded by the buffer's 2.3 fF input and its route; accept in two channels and two frames | hg_gain 64 -> 27 s, accept 123 -> 56 s, supply_step 124 -> 51 s at tt, figures within 0.06 % (docs/notes/slow-channel-bench.md) |
+| N5 | trapezoidal integration in the power bench under-read the logic's energy by 2.6x and scattered 6x with the tolerances | benches/power.sp with gear; hand runs of the deck with damped trap and gear; the kit's Liberty clock power | logic 14.5 uW (CI), damped trap 14.2, Liberty about 13 for the clocking alone; total 90.2 uW against 120 (docs/notes/power-bench.md) |
