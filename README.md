@@ -61,7 +61,7 @@ CI (.ci/run) installs what it uses, builds the co-simulation and the synthesised
 source, runs `make check` and prints signoff/pending; the time it took is printed at its end and
 recorded below.
 
-CI time: 12 min 6 s on a clean clone (8 cores, 2026-12-23), after the channel benches dropped
-the clock's kit buffer (docs/notes/slow-channel-bench.md); 16 to 21 min over the three runs
-before. The power bench alone takes about 10 minutes of it, in parallel with the others; every
+CI time: 12 min 6 s and 12 min 53 s over the last two runs on a clean clone (8 cores,
+2026-12-23), after the channel benches dropped the clock's kit buffer
+(docs/notes/slow-channel-bench.md); 16 to 21 min over the three runs before. The power bench alone takes about 10 minutes of it, in parallel with the others; every
 other bench runs in about a minute or less at one corner.
