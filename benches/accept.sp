@@ -27,6 +27,7 @@ accept: the main function on transistors: gains from small pulses, then 5.9 and 
 .param win=8
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/lc_front.spice
+.include $ROOT/benches/column.inc
 .include $ROOT/benches/bench_chan.inc
 .include $ROOT/benches/lc_seq_live_pair.spice
 .include $ROOT/benches/thresholds.inc
@@ -81,6 +82,7 @@ idetb detb vdda pwl(0 0 4.45u 0 4.451u 64.09n 4.455u 64.09n 4.456u 0
 .control
 set num_threads=1
 save v(hsa) v(hrha) v(hrla) v(hsb) v(hrhb) v(hrlb) v(xa.xch.out) v(xb.xch.out)
++ i(v.xa.xcol.vmiref) i(v.xb.xcol.vmiref)
 + v(xb.xch.xcore.xfb.x) v(gswb) v(flaga) v(gaina) v(valida) v(flagb) v(gainb) v(validb)
 + @ideta[current] @idetb[current]
 * uic: the run starts from power-up with rst_n low (docs/notes/op-with-open-switches.md)
@@ -139,6 +141,12 @@ end
 let misses = (va1 lt vh) + (va2 lt vh) + (fl3 lt vh) + (va3 lt vh) + g3 + (fl4 lt vh) + (va4 lt vh) + (1 - g4)
 let cds59_mv = 1000*cds3
 let cds222_mv = 1000*cds4
+* the IREF pins' currents from the column sources (benches/column.inc), before the first event
+meas tran ia_a avg i(v.xa.xcol.vmiref) from=2u to=4u
+meas tran ib_a avg i(v.xb.xcol.vmiref) from=2u to=4u
+let iref_ua = 1e6*ia_a
+let iref_b_ua = 1e6*ib_a
+print iref_ua iref_b_ua
 print v_lg0 v_hg0 q1_e q2_e q3_e q4_e hg_uv_e lg_uv_e cds59_mv cds222_mv err59_pct err222_pct x_err_mv
 print misses worst_err_pct
 .endc

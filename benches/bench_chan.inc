@@ -3,7 +3,7 @@
 * for one channel at the top level.
 *   - lc_front (spice/lc_front.spice), the analog channel as transistors
 *   - detector: 4 fF from DET to VDDA (the detector returns to this channel's VDDA)
-*   - IREF 1 uA from VDDA with 10 Mohm beside it (the column's bias source)
+*   - IREF 1 uA from the column source (benches/column.inc: a PMOS cascode mirror)
 *   - readout lines of the held levels HRL HRH HS: 5 fF of wire each (the column's switches
 *     are later work); COUT: 3 fF of wire to the logic, whose input buffer the deck supplies
 * Ports as lc_front's, less IREF. The deck includes spice/lc_front.spice and the kit's
@@ -11,8 +11,7 @@
 .subckt bench_chan VDDA VDDL VSS DET VTHR VTHL VTHH RST GSW SRL SRH SS AZ THR THL THH COUT
 + HRL HRH HS
 cdet DET VDDA 4f
-iref VDDA iref 1u
-riref VDDA iref 10meg
+xcol VDDA VSS iref col_iref
 xch VDDA VDDL VSS DET iref VTHR VTHL VTHH RST GSW SRL SRH SS AZ THR THL THH COUT HRL HRH HS
 + lc_front
 xwhrl HRL VSS cparasitic c=5f

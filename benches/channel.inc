@@ -8,7 +8,7 @@
 *     through d_cosim, its outputs through kit sg13g2_buf_1 cells into lc_front's level
 *     shifters, COUT back through a kit buffer
 *   - detector: 4 fF from DET to VDDA (the detector returns to the analog supply)
-*   - IREF 1 uA from VDDA with 10 Mohm beside it (the column's bias source)
+*   - IREF 1 uA from the column source (benches/column.inc: a PMOS cascode mirror)
 *   - thresholds benches/thresholds.inc through 10 kohm each, 50 fF of line to VSS
 *   - clock 10 MHz, 1 ns edges, through 1 kohm (rising at 50.5 ns + k x 100 ns)
 * Edge n of the sequencer's cycle table (rtl/lc_seq.sv) after a release of rst_n at T (on a
@@ -16,14 +16,14 @@
 * Supplies: VDDA = {vdd} through vvdda (the deck may move it: supply_step); VDDL = {vddl}.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/lc_front.spice
+.include $ROOT/benches/column.inc
 .include $ROOT/benches/lc_seq_live.spice
 .include $ROOT/benches/thresholds.inc
 vvddl vddl 0 {vddl}
 * detector model
 cdet det vdda 4f
 * bias current
-iref vdda iref 1u
-riref vdda iref 10meg
+xcol vdda 0 iref col_iref
 * thresholds
 vtr tr0 0 {vthr}
 rtr tr0 vthr 10k

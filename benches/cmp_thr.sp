@@ -34,15 +34,15 @@ cmp_thr: comparator thresholds in high-gain electrons, from a slow charge ramp a
 *   Each is printed only if COUT was low when its threshold plate was armed (no false flag).
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/lc_front.spice
+.include $ROOT/benches/column.inc
 .include $ROOT/benches/thresholds.inc
 
 vvdda vdda 0 {vdd}
 vvddl vddl 0 {vddl}
 * detector model: 4 fF to VDDA (the detector returns to the analog supply)
 cdet det vdda 4f
-* bias current: the column's source, 1 uA with 10 Mohm beside it
-iref vdda iref 1u
-riref vdda iref 10meg
+* bias current: the column source, 1 uA into the pin (benches/column.inc)
+xcol vdda 0 iref col_iref
 * thresholds through 10 kohm with 50 fF of line each
 vtr tr0 0 {vthr}
 rtr tr0 vthr 10k
@@ -100,10 +100,13 @@ idet det vdda pwl(0 0 3.0u 0 3.001u 96.13p 3.2u 96.13p 3.201u 8.011p 8.0u 8.011p
 
 .control
 set num_threads=1
-save v(cout) v(xch.sfo) v(vddl) @idet[current]
+save v(cout) v(xch.sfo) v(vddl) @idet[current] i(v.xcol.vmiref)
 * uic: from power-up with RST and GSW closed (docs/notes/op-with-open-switches.md)
 tran 1n 14.5u 0 10n uic
 let vl = v(vddl)[0]
+meas tran iref_a avg i(v.xcol.vmiref) from=2u to=4u
+let iref_ua = 1e6*iref_a
+print iref_ua
 * COUT low once each plate is armed: its highest level from 50 ns after the plate closes
 * to the ramp's start (THL) and for 250 ns (THH). While the plate floats between THR and THL,
 * THR's opening charge lifts it by about 14 mV and COUT is high for about 70 ns (tt); the

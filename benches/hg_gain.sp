@@ -5,7 +5,7 @@ hg_gain: high-gain conversion gain at the held output, from a 600 e- pulse again
 *   frame 2  600 e- at edge R + 43      rd seen at edge 70, so RESET at R = 73; SS at R + 63
 * The charge is drawn out of DET into VDDA, 19.22 nA for 5 ns at half height = 600 e-.
 * CDS = HS - HRH, read at the edge where the hold ends (rd seen), over the same 20 ns.
-* Prints gain_uv_e (uV/e-), v_lg0 and v_hg0 (OUT, V, before SRL and SRH close in frame 1),
+* Prints iref_ua (the IREF pin's current, uA), gain_uv_e (uV/e-), v_lg0 and v_hg0 (OUT, V, before SRL and SRH close in frame 1),
 * hg0_step_mv (v_hg0 - v_lg0, what the gain switch's opening leaves on OUT),
 * cds_ped_mv, cds_sig_mv and q_e (the injected charge from the source's integral).
 .param win=12
@@ -21,7 +21,7 @@ idet det vdda pulse(0 19.22n 11.75u 1n 1n 4n)
 vrd rd_s 0 pwl(0 0 7.1u 0 7.101u {vddl} 7.2u {vddl} 7.201u 0 14.4u 0 14.401u {vddl})
 .control
 set num_threads=1
-save v(hs) v(hrh) v(hrl) v(xch.out) v(flag) v(gain) v(valid) @idet[current] v(xch.sfo)
+save v(hs) v(hrh) v(hrl) v(xch.out) v(flag) v(gain) v(valid) @idet[current] v(xch.sfo) i(v.xcol.vmiref)
 * uic: the run starts from power-up (all nodes at 0 V, supplies on), with rst_n low, so the
 * sequencer's reset state (RST and GSW closed) sets the operating point; see
 * docs/notes/op-with-open-switches.md
@@ -41,6 +41,10 @@ let cds_ped_mv = 1000*cds1
 let cds_sig_mv = 1000*cds2
 let gain_uv_e = 1e6*(cds2 - cds1)/q_e
 let hg0_step_mv = 1000*(v_hg0 - v_lg0)
+* the bias pin's current from the column source (benches/column.inc), settled in frame 1
+meas tran iref_a avg i(v.xcol.vmiref) from=5u to=7u
+let iref_ua = 1e6*iref_a
+print iref_ua
 print v_lg0 v_hg0 hg0_step_mv cds_ped_mv cds_sig_mv q_e gain_uv_e
 .endc
 .end

@@ -38,6 +38,7 @@ set num_threads=1
 * (docs/notes/slow-channel-bench.md: differences of levels agree within 0.03 %)
 set xtrtol=7
 save v(xch.sfo) v(xch.out) v(hs) v(hrl) v(valid) v(gain) @idet[current]
++ i(v.xcol.vmiref)
 * uic: the run starts from power-up with rst_n low (docs/notes/op-with-open-switches.md)
 tran 1n 7.45u 0 10n uic
 meas tran qtot integ @idet[current] from=4.2u to=6.6u
@@ -58,6 +59,9 @@ meas tran va9 find v(valid) at=7.40u
 meas tran ga9 find v(gain) at=7.40u
 let sfo_cds_mv = 1000*(s8 - s0)
 let held_cds_mv = 1000*(hs9 - hrl9)
+meas tran iref_a avg i(v.xcol.vmiref) from=2u to=4u
+let iref_ua = 1e6*iref_a
+print iref_ua
 print q_total_e v_out_top va9 ga9
 * a frame that did not end with valid in low gain leaves no points and no figures
 if va9 < 0.6 | ga9 < 0.6

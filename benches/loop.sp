@@ -1,10 +1,10 @@
 loop - charge amplifier loop gain in low gain and under reset, with its real load
-* lc_core is built here from its sub-blocks (lc_csa, lc_fb, lc_sf and the 1 fF of OUT wiring,
+* lc_core is built here from its sub-blocks (lc_csa, lc_fb, lc_sf and lc_core_metal, the drawn metal,
 * wired as inside lc_core) with the loop broken at OUT between lc_csa's output (node o) and
 * everything it drives (node oy: lc_fb, lc_sf, the wire), and a probe inserted there, as
 * benches/cmp_az.sp does: Middlebrook's double injection, a 0 V series source vz (voltage run)
 * and a current source iz into the load side (current run); T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* Around it, the channel as in lc_front: lc_bias from 1 uA (10 Mohm beside the source), the
+* Around it, the channel as in lc_front: lc_bias from the column source (benches/column.inc), the
 * detector's 4 fF from DET to VDDA, lc_sh, lc_cmp with THR closed and AZ open (its state while
 * the reset is on and while SRL samples), built from its sub-blocks so that its node a can be
 * pinned (below), COUT into a kit buffer, thresholds through 10 kohm with 50 fF of line, nine
@@ -48,7 +48,8 @@ loop - charge amplifier loop gain in low gain and under reset, with its real loa
 * when one of those is missing.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/lc_bias.spice
-.include $ROOT/spice/lc_core.spice
+.include $ROOT/benches/column.inc
+.include $ROOT/spice/lc_core_est.spice
 .include $ROOT/spice/lc_sh.spice
 .include $ROOT/spice/lc_cmp.spice
 .include $ROOT/spice/lc_ls.spice
@@ -57,8 +58,7 @@ loop - charge amplifier loop gain in low gain and under reset, with its real loa
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
 * bias current and the detector
-iref vdda iref 1u
-riref vdda iref 10meg
+xcol vdda 0 iref col_iref
 xbias vdda 0 iref vbn vcn vcp vbp vbc lc_bias
 cdet det vdda 4f
 * thresholds through 10 kohm, 50 fF of line each
@@ -104,12 +104,14 @@ xlsthl vdda vddl 0 thl thl_h thl_b lc_ls
 xlsthh vdda vddl 0 thh thh_h thh_b lc_ls
 
 * lc_core, broken at OUT
-xcsa vdda 0 det o vbn vcn vcp lc_csa
+xcsa vdda 0 det o vbn vcn vcp d1 n1 lc_csa
 vz o oy dc 0 ac 0
 iz 0 oy dc 0 ac 0
-xfb vdda 0 det oy rst_b gsw_h gsw_b lc_fb
+xfb vdda 0 det oy rst_b gsw_h gsw_b x lc_fb
 xsf vdda 0 oy sfo vbp lc_sf
-xcw_out oy 0 cparasitic c=1f
+* the core's drawn metal (spice/lc_core_est.spice: C1, C2, the reset coupling, wire loads),
+* on the load side of the break
+xmetal vdda 0 det oy sfo rst_b x d1 n1 lc_core_metal
 
 * the follower's load: the three sampling switches and hold capacitors
 xsh vdda 0 sfo srl_h srl_b srh_h srh_b ss_h ss_b hrl hrh hs lc_sh
@@ -182,6 +184,8 @@ alter @lps[inductance]=1e15
 op
 let op_err_mv = 1000*abs(v(o) - {$p_tran}.v_rst)
 set p_op_rh = $curplot
+let iref_ua = 1e6*i(v.xcol.vmiref)
+print iref_ua
 alter @vz[acmag]=1
 alter @iz[acmag]=0
 ac dec 40 10 10g

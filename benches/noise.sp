@@ -3,7 +3,7 @@ noise: high-gain noise at the held node HS, .noise at the integration point (CDS
 * high-gain integration point: reset open (RSTB high), gain switch open (GSW low, GSWB high),
 * SS closed so that SFO drives the signal hold capacitor HS, the comparator armed on THL.
 * Bench as in benches/channel.inc, without the sequencer: the detector's 4 fF from DET to VDDA,
-* IREF 1 uA from VDDA with 10 Mohm beside it, thresholds through 10 kohm, the controls at
+* IREF 1 uA from the column source (benches/column.inc), thresholds through 10 kohm, the controls at
 * 1.2 V levels (1 ns edges) through 1 kohm into the level shifters, COUT into a kit buffer,
 * 5 fF of readout wire on each held node.
 *
@@ -51,14 +51,14 @@ noise: high-gain noise at the held node HS, .noise at the integration point (CDS
 * and the hold capacitors' kT/C are the post step's (lobe_charge/cds.py).
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/lc_front.spice
+.include $ROOT/benches/column.inc
 .include $ROOT/benches/thresholds.inc
 vvdda vdda 0 {vdd}
 vvddl vddl 0 {vddl}
 * detector model: returns to the analog supply
 cdet det vdda 4f
 * bias current of the column
-iref vdda iref 1u
-riref vdda iref 10meg
+xcol vdda 0 iref col_iref
 * thresholds through 10 kohm, 50 fF of line
 vtr tr0 0 {vthr}
 rtr tr0 vthr 10k
@@ -143,6 +143,8 @@ set opplot = $curplot
 let op_error_mv = 1000*abs(v(xch.out) - {$tranplot}.out_t)
 let temp_c = v(ptemp)
 let hold_c_f = @c.xch.xsh.xss.xch.c1[capacitance]
+let iref_ua = 1e6*i(v.xcol.vmiref)
+print iref_ua
 print op_error_mv
 set pass = 0
 if op_error_mv <= 10

@@ -6,8 +6,9 @@ power: average power of one channel from all its supplies over a whole event cyc
 * RESET again at e+29). The cycle is averaged from the release of rst_n (edge 0, 200.5 ns)
 * to the rise of RST that starts the next cycle.
 * Supplies, each from its own source:
-*   vvdda   VDDA: every analog block, and the 1 uA bias reference that the column feeds
-*           from VDDA into IREF (counted: the channel draws it)       -> analog_uw
+*   vvdda   VDDA: every analog block                                  -> analog_uw
+*   vvddcol the column's bias source (benches/column.inc); of its draw, the 1 uA that it
+*           delivers into IREF is counted at VDDA (the channel draws it)  -> analog_uw
 *   vvddlc  the channel's VDDL: level shifters' inputs, COUT stage    -> shifter_uw
 *   vvddls  the sequencer's VDDL (kit cells, buffers included)       -> logic_uw
 * total_uw = analog_uw + shifter_uw + logic_uw. Not counted: the charge that the threshold
@@ -15,7 +16,7 @@ power: average power of one channel from all its supplies over a whole event cyc
 * A short window makes the switching part of the cycle larger than in the product's 1 ms
 * window, so logic_uw here is an upper bound of the product's.
 * Checks: the event must flag (flag high at valid) and the cycle must end (RST rises again),
-* else no figure. Also prints t_cycle_us and flag_ok.
+* else no figure. Also prints iref_ua (the IREF pin's current, uA), t_cycle_us and flag_ok.
 .param win=8
 * gmin 1e-12 S (ngspice's default): with the project's 1e-15 S the kit cells' power-up from 0 V
 * stops on a time step of 1e-20 s at the clock input (run at tt); 1e-12 S leaks 3 pA a node,
@@ -23,15 +24,16 @@ power: average power of one channel from all its supplies over a whole event cyc
 .option gmin=1e-12
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/lc_front.spice
+.include $ROOT/benches/column.inc
 .include $ROOT/benches/lc_seq_gates.spice
 .include $ROOT/benches/thresholds.inc
 vvdda vdda 0 {vdd}
 vvddlc vddlc 0 {vddl}
 vvddls vddls 0 {vddl}
-* detector model and bias current
+* detector model and bias current (the column's source on a supply of its own)
 cdet det vdda 4f
-iref vdda iref 1u
-riref vdda iref 10meg
+vvddcol vddcol 0 {vdd}
+xcol vddcol 0 iref col_iref
 * thresholds through 10 kohm, 50 fF of line
 vtr tr0 0 {vthr}
 rtr tr0 vthr 10k
@@ -73,6 +75,7 @@ idet det vdda pulse(0 51.81n 4.43u 1n 1n 4n)
 .control
 set num_threads=1
 save v(rst) v(flag) v(valid) v(gain) i(vvdda) i(vvddlc) i(vvddls) v(vdda) v(vddlc) v(vddls)
++ i(v.xcol.vmiref)
 * uic: the run starts from power-up with rst_n low (the channel's floating switch nodes defeat
 * .op: docs/notes/op-with-open-switches.md); a step of at most 5 ns, as seq_smoke_gates.sp.
 * Gear integration, as every other bench: trapezoidal integration under-read the logic's energy
@@ -86,7 +89,7 @@ meas tran t_r when v(rst)=0.6 rise=1 td=1u
 meas tran t_v when v(valid)=0.6 rise=1 td=1u
 meas tran fl_v find v(flag) at={t_v + 20n}
 let t0 = 200.5e-9
-let pa = -v(vdda)*i(vvdda)
+let pa = -v(vdda)*i(vvdda) + v(vdda)*i(v.xcol.vmiref)
 let pc = -v(vddlc)*i(vvddlc)
 let pl = -v(vddls)*i(vvddls)
 meas tran ea integ pa from={t0} to={t_r}
@@ -98,7 +101,9 @@ let analog_uw = 1e6*ea/(t_r - t0)
 let shifter_uw = 1e6*ec/(t_r - t0)
 let logic_uw = 1e6*el/(t_r - t0)
 let total_uw = analog_uw + shifter_uw + logic_uw
-print t_cycle_us flag_ok
+meas tran iref_a avg i(v.xcol.vmiref) from=1u to=4u
+let iref_ua = 1e6*iref_a
+print iref_ua t_cycle_us flag_ok
 if flag_ok < 0.5
   echo power: the event did not flag: no figure
 else

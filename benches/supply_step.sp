@@ -22,6 +22,7 @@ supply_step: move of the CDS output for +10 mV and -10 mV steps of VDDA during i
 .param win=8
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/lc_front.spice
+.include $ROOT/benches/column.inc
 .include $ROOT/benches/bench_chan.inc
 .include $ROOT/benches/lc_seq_live_pair.spice
 .include $ROOT/benches/thresholds.inc
@@ -102,6 +103,7 @@ set num_threads=1
 set xtrtol=7
 save v(hshp) v(hrhhp) v(hshm) v(hrhhm) v(hshz) v(hrhhz) v(hslp) v(hrllp) v(hslm) v(hrllm)
 + v(hslz) v(hrllz) v(validh) v(validl) v(gainh) v(gainl) @ihz[current] @ilz[current]
++ i(v.xhz.xcol.vmiref)
 * uic: the run starts from power-up with rst_n low (docs/notes/op-with-open-switches.md)
 tran 1n 6.75u 0 10n uic
 meas tran qh integ @ihz[current] from=4.2u to=4.3u
@@ -143,6 +145,10 @@ end
 if abs(lg_dn_e) > worst_e
   let worst_e = abs(lg_dn_e)
 end
+* the IREF pin's current of the unstepped high-gain channel (benches/column.inc)
+meas tran iref_a avg i(v.xhz.xcol.vmiref) from=2u to=4u
+let iref_ua = 1e6*iref_a
+print iref_ua
 print vah val gah gal
 * a frame that did not sample (valid low) or took the wrong gain leaves no figure
 if vah < 0.6 | val < 0.6 | gah > 0.6 | gal < 0.6

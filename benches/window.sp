@@ -21,13 +21,13 @@ window: the product's 1 ms event window: leakage of the floating nodes, no false
 * (the comparator's node a), hrh_drift_mv and hrl_drift_mv (the held reset levels).
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/lc_front.spice
+.include $ROOT/benches/column.inc
 .include $ROOT/benches/thresholds.inc
 .option gmin=1e-18
 vvdda vdda 0 {vdd}
 vvddl vddl 0 {vddl}
 cdet det vdda 4f
-iref vdda iref 1u
-riref vdda iref 10meg
+xcol vdda 0 iref col_iref
 vtr tr0 0 {vthr}
 rtr tr0 vthr 10k
 ctr vthr 0 50f
@@ -81,6 +81,7 @@ idet det vdda pwl(0 0 4.2u 0 4.201u 19.22n 4.205u 19.22n 4.206u 0
 .control
 set num_threads=1
 save v(hs) v(hrh) v(hrl) v(cout) v(xch.out) v(xch.sfo) v(xch.xcmp.a) @idet[current]
++ i(v.xcol.vmiref)
 * uic: the run starts from power-up with RST and GSW closed (docs/notes/op-with-open-switches.md)
 tran 1n 1002.5u 0 1u uic
 let vh = 0.6
@@ -125,6 +126,9 @@ let cds_b = hsb - hrb
 let exp_b = q_b_e*1e-6*g_uv_e
 let err_pct = 100*abs(cds_b - exp_b)/exp_b
 let misses = false_flag + (c_ev lt vh) + (c_hi gt vh)
+meas tran iref_a avg i(v.xcol.vmiref) from=2u to=4u
+let iref_ua = 1e6*iref_a
+print iref_ua
 print q_a_e q_b_e g_uv_e cmax c_ev c_hi out_drift_mv a_drift_mv hrh_drift_mv hrl_drift_mv
 print false_flag misses err_pct leak_e
 .endc

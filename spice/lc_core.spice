@@ -1,16 +1,20 @@
-* lc_core: the part of the channel that will be drawn: charge amplifier, feedback network, follower
+* lc_core: the drawn part of the channel: charge amplifier, feedback network, follower
 *
-* Supply VDDA 3.3 V +-10 %, 12 uA (CSA 10, follower 2). High gain about 265 uV/e- at OUT,
-* low gain about 53 uV/e- at OUT; SFO follows OUT with gain about 0.98 (benches hg_gain, lg_lin).
+* Supply VDDA 3.3 V +-10 %, 12 uA (CSA 10, follower 2). High gain about 285 uV/e- at the held
+* CDS, low gain about 55 uV/e- (benches hg_gain, lg_lin); SFO follows OUT with gain about 0.98.
+*
+* This file is the layout's LVS schematic and holds devices only (layout/lc_core.py draws it).
+* What the layout adds as metal, the fringe capacitors C1 and C2, the reset-gate coupling and
+* the wire loads, is simulated from the extracted layout (signoff/lobe_charge.toml, lc_core's
+* layout key), or, for a run on the schematic, from the estimates in spice/lc_core_est.spice,
+* which defines lc_core again with the same three blocks and those capacitors.
 *
 * Ports: VDDA VSS DET OUT SFO RSTB GSW GSWB VBN VCN VCP VBP
 .include lc_csa.spice
 .include lc_fb.spice
 .include lc_sf.spice
 .subckt lc_core VDDA VSS DET OUT SFO RSTB GSW GSWB VBN VCN VCP VBP
-xcsa VDDA VSS DET OUT VBN VCN VCP lc_csa
-xfb VDDA VSS DET OUT RSTB GSW GSWB lc_fb
+xcsa VDDA VSS DET OUT VBN VCN VCP d1 n1 lc_csa
+xfb VDDA VSS DET OUT RSTB GSW GSWB x lc_fb
 xsf VDDA VSS OUT SFO VBP lc_sf
-* OUT wiring to the follower's gate and the feedback network: 1 fF to ground
-xcw_out OUT VSS cparasitic c=1f
 .ends lc_core

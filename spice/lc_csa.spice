@@ -10,11 +10,15 @@
 * Stability: the dominant pole is at OUT; the loop is closed by lc_fb (benches loop, pm_lg_deg and
 * pm_reset_deg).
 *
-* Ports: VDDA VSS IN OUT VBN VCN VCP
+* Devices only (the drawn core's LVS schematic): its wire loads are in spice/lc_core_est.spice.
+*
+* Ports: VDDA VSS IN OUT VBN VCN VCP D1 N1
 *   VBN  gate of the NMOS load, unit w=1u l=4u diode at 1 uA in lc_bias
 *   VCN  NMOS cascode gate, about 1.0 V, from lc_bias
 *   VCP  PMOS cascode gate, about VDDA - 1.4 V, referred to VDDA in lc_bias
-.subckt lc_csa VDDA VSS IN OUT VBN VCN VCP
+*   D1   input device's drain (PMOS cascode's source), N1 the NMOS load's drain: inner nets,
+*        ports so that lc_core_est can load them with their wire estimates
+.subckt lc_csa VDDA VSS IN OUT VBN VCN VCP d1 n1
 * input device: gate area 1.2 um2 (Cgs about 4 fF, near the 4 fF detector, the thermal-noise optimum);
 * W/L = 4.8. The first cut aimed at moderate inversion (gm/ID about 11 at 10 uA); the noise
 * bench's operating point shows 12.6 uA and gm/ID 4.8 (gm 61 uS, tt): strong inversion, so the
@@ -27,7 +31,4 @@ xmcas OUT VCP d1 VDDA sg13_hv_pmos w=2u l=0.5u
 xmcasn OUT VCN n1 VSS sg13_hv_nmos w=4u l=1u
 * NMOS current source: 10 x the unit w=1u l=4u of lc_bias (same L for matching), Vdsat about 0.15 V
 xmload n1 VBN VSS VSS sg13_hv_nmos w=10u l=4u
-* wire-load estimates (replaced by extraction once drawn)
-xcw_d1 d1 VDDA cparasitic c=0.3f
-xcw_n1 n1 VSS cparasitic c=0.3f
 .ends lc_csa

@@ -17,14 +17,14 @@
 * and off-state gate at VDDA, x's MIM shield on VDDA), so a VDDA step moves IN and x together
 * (bench supply_step).
 *
-* Ports: VDDA VSS IN OUT RSTB GSW GSWB
+* Devices only (the drawn core's LVS schematic): C1, C2 and the reset coupling are drawn metal,
+* so they and the wire loads are in spice/lc_core_est.spice, the schematic's estimates.
+*
+* Ports: VDDA VSS IN OUT RSTB GSW GSWB X
 *   RSTB  reset gate, VDDA-level, low = reset on (from lc_ls OUTB)
 *   GSW   gain switch gate, VDDA-level, high = low gain; GSWB its complement
-.subckt lc_fb VDDA VSS IN OUT RSTB GSW GSWB
-* C1: high-gain feedback, interdigitated Metal2-Metal4 fringe fingers, estimate 0.55 fF
-xc1 IN OUT cparasitic c=0.55f
-* C2: the low-gain addition, same finger style, estimate 2.35 fF, so that C1 + C2 = 3.0 fF
-xc2 IN x cparasitic c=2.35f
+*   X     node x, between the gain switch and C2 (an inner net of lc_core)
+.subckt lc_fb VDDA VSS IN OUT RSTB GSW GSWB x
 * reset switch: PMOS in a VDDA n-well (its junction and off-state gate are VDDA-referred).
 * Its channel charge grows with IN - |Vt| (3x from slow_cold to fast_hot), faster than the drop
 * that V_LG0 needs (IN - V_LG0, 1.8x), so it supplies only half of the reset charge:
@@ -33,7 +33,6 @@ xmrst OUT RSTB IN VDDA sg13_hv_pmos w=0.55u l=1.3u
 * drawn coupling from the reset gate line to IN (a Metal2 finger beside the IN wire, fringe
 * estimate 0.6 fF): the other half of the reset charge, 0.6 fF x VDDA, which scales with VDDA
 * alone. Together: V_LG0 0.80 to 0.90 V over the three corners (lc_ls-driven bench, schematic)
-xccr RSTB IN cparasitic c=0.6f
 * gain switch: minimum NMOS, so that its channel charge (about 0.4 fC at x = 0.9 V) is small;
 * on-resistance about 30 kohm, x settles in well under 1 ns
 xmgsw OUT GSW x VSS sg13_hv_nmos w=0.3u l=0.45u
@@ -47,11 +46,4 @@ xmgswd x GSWB x VSS sg13_hv_nmos w=0.4u l=0.45u
 * shield of x: MIM 2 x 2 um to VDDA (about 6.3 fF); x follows VDDA in a supply step and the
 * switch charge is divided down (see above)
 xcsh x VDDA cap_cmim w=2u l=2u
-* wire-load estimates (replaced by extraction once drawn)
-* IN wiring runs over a VDDA-tied n-well plate: 0.5 fF to VDDA, 0.02 fF left to ground
-xcw_in_a IN VDDA cparasitic c=0.5f
-xcw_in_g IN VSS cparasitic c=0.02f
-* x wiring inside its VDDA shield: 0.5 fF to VDDA, 0.05 fF to ground
-xcw_x_a x VDDA cparasitic c=0.5f
-xcw_x_g x VSS cparasitic c=0.05f
 .ends lc_fb

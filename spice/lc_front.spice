@@ -19,7 +19,7 @@
 *   VTHR/L/H comparator reference, event threshold and high threshold voltages (bench or column)
 *   OUT and SFO are inner nets: probe them as v(x<inst>.out) and v(x<inst>.sfo).
 .include lc_bias.spice
-.include lc_core.spice
+.include lc_core_est.spice
 .include lc_sh.spice
 .include lc_cmp.spice
 .include lc_ls.spice

@@ -8,6 +8,8 @@
 * Load: the 600 fF reservoir, three 100 fF hold capacitors (one at a time) and the comparator's
 * input capacitor; noise bandwidth gm/(2 pi C) about 12 MHz at the hold (bench noise).
 *
+* Devices only (the drawn core's LVS schematic): its wire load is in spice/lc_core_est.spice.
+*
 * Ports: VDDA VSS IN SFO VBP
 .subckt lc_sf VDDA VSS IN SFO VBP
 * follower: w=4u l=1u in weak inversion at 2 uA (gm about 55 uS), low Vsg for a high ceiling;
@@ -27,6 +29,4 @@ xmsfb SFO VBP VDDA VDDA sg13_hv_pmos w=2u l=4u
 * The 2 uA source slews it at about 3 V/us: a 0.6 V low-gain step settles within about 0.25 us,
 * inside the 0.5 us samples and 2.1 us after an event
 xcres SFO VDDA cap_cmim w=20u l=20u
-* wire-load estimate: SFO runs to the three sampling switches and the comparator
-xcw_sfo SFO VSS cparasitic c=3f
 .ends lc_sf
