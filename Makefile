@@ -104,10 +104,23 @@ check: pytest rtl-test signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl build/gds/lc_core.gds
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 # The sizing tables (generated; committed with their generator).
 tables:
 	python3 sizing/gmid.py
+
+# The drawn core: layout/lc_core.py places the kit's PCells (made through klayout's Python module,
+# which $PYTHON_EXE has) with gdstk and writes build/gds/lc_core.gds (never committed) and its
+# picture docs/img/lc_core_layout.png (committed). signoff/lc_core.toml checks the GDS.
+PYTHON_EXE ?= python3
+.PHONY: layout
+layout: build/gds/lc_core.gds docs/img/lc_core_layout.png
+build/gds/lc_core.gds: layout/lc_core.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/lc_core.py $@
+docs/img/lc_core_layout.png: layout/lc_core.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/lc_core.py build/gds/lc_core.gds $@

@@ -43,7 +43,8 @@ loop - charge amplifier loop gain in low gain and under reset, with its real loa
 * pm_reset_open_deg (each load), t0_reset_db (loop gain at 10 Hz) and a0_reset_db (lc_csa's
 * own gain v(o)/v(det) at 10 Hz, from the voltage run), both with SRL closed; the same for low
 * gain (pm_lg_deg, ugf_lg_mhz, pm_lg_hold_deg, pm_lg_open_deg, t0_lg_db, a0_lg_db); v_rst,
-* v_lg0 (V), op_error_mv, servo_db. A failed measure leaves no margin: every printed margin
+* v_lg0 (V), op_error_mv, servo_db; a0_db (lc_csa's own gain in low gain at 10 Hz, = a0_lg_db)
+* and csa_vsat_min_mv (the least Vds - Vdsat of the CSA's four devices at OUT = V_LG0). A failed measure leaves no margin: every printed margin
 * rests on vectors that the lines before it made, and the conditions that gate it are false
 * when one of those is missing.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -59,16 +60,16 @@ vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
 * bias current and the detector
 xcol vdda 0 iref col_iref
-xbias vdda 0 iref vbn vcn vcp vbp vbc lc_bias
+xbias vdda 0 iref rst_h vbn vbns vcn vcp vbp vbc lc_bias
 cdet det vdda 4f
-* thresholds through 10 kohm, 50 fF of line each
-vtr tr0 0 {vthr}
+* thresholds VDDA - d (benches/thresholds.inc) through 10 kohm, 50 fF of line each
+vtr vdda tr0 {d_r}
 rtr tr0 vthr 10k
 ctr vthr 0 50f
-vtl tl0 0 {vthl}
+vtl vdda tl0 {d_l}
 rtl tl0 vthl 10k
 ctl vthl 0 50f
-vth th0 0 {vthh}
+vth vdda th0 {d_h}
 rth th0 vthh 10k
 cth vthh 0 50f
 
@@ -104,7 +105,7 @@ xlsthl vdda vddl 0 thl thl_h thl_b lc_ls
 xlsthh vdda vddl 0 thh thh_h thh_b lc_ls
 
 * lc_core, broken at OUT
-xcsa vdda 0 det o vbn vcn vcp d1 n1 lc_csa
+xcsa vdda 0 det o vbns vcn vcp d1 n1 lc_csa
 vz o oy dc 0 ac 0
 iz 0 oy dc 0 ac 0
 xfb vdda 0 det oy rst_b gsw_h gsw_b x lc_fb
@@ -125,6 +126,8 @@ lpa o1 a 1e9
 lpl hrl sfo 1e9
 lph hrh sfo 1e9
 lps hs sfo 1e9
+* the CSA load's sampled bias VBNS (lc_bias), held once the reset opens: tied to VBN
+lpb vbns vbn 1e9
 * COUT into a kit buffer (the sequencer's input) plus wire
 xbco cbuf cout vddl 0 sg13g2_buf_1
 xcwc cout 0 cparasitic c=5f
@@ -136,7 +139,8 @@ xcwvcn vcn 0 cparasitic c=2f
 xcwvcp vcp 0 cparasitic c=2f
 xcwvbp vbp 0 cparasitic c=2f
 xcwvbc vbc 0 cparasitic c=2f
-xcrsth rst_h 0 cparasitic c=1f
+xcwrsth rst_h 0 cparasitic c=1.5f
+xcwvbns vbns 0 cparasitic c=2f
 xcwrstb rst_b 0 cparasitic c=1.5f
 xcwgswh gsw_h 0 cparasitic c=1.5f
 xcwgswb gsw_b 0 cparasitic c=1.5f
@@ -165,7 +169,7 @@ rsv k det 1meg
 
 .control
 set num_threads=1
-save v(o) v(oy) v(det) v(m2) i(vz)
+save v(o) v(oy) v(det) v(m2) i(vz) i(v.xcol.vmiref)
 * Each analysis makes a plot; its name is kept in a variable ($curplot) and its vectors are
 * read back as {$name}.vector.
 * 1. transient from the reset state's operating point, SRL closed
@@ -179,6 +183,7 @@ alter @lpa[inductance]=1e15
 alter @lpl[inductance]=1e15
 alter @lph[inductance]=1e15
 alter @lps[inductance]=1e15
+alter @lpb[inductance]=1e15
 
 * 2a. reset loop, SRL closed
 op
@@ -258,12 +263,22 @@ alter @vsrl[dc]=vlogic
 op
 let op_err_mv = 1000*abs(v(o) - {$p_tran}.v_lg0)
 set p_op_lh = $curplot
+* saturation margins of the four CSA devices at OUT = V_LG0, the lowest OUT of operation
+* (PSP's vsat = Vds - Vdsat, by magnitude for the PMOS), and the least of them
+let vs_amp = @n.xcsa.xmamp.nsg13_hv_pmos[vsat]
+let vs_cas = @n.xcsa.xmcas.nsg13_hv_pmos[vsat]
+let vs_casn = @n.xcsa.xmcasn.nsg13_hv_nmos[vsat]
+let vs_load = @n.xcsa.xmload.nsg13_hv_nmos[vsat]
+let va = (vs_amp + vs_cas - abs(vs_amp - vs_cas))/2
+let vb = (vs_casn + vs_load - abs(vs_casn - vs_load))/2
+let csa_vsat_min_mv = 1000*(va + vb - abs(va - vb))/2
 alter @vz[acmag]=1
 ac dec 40 10 10g
 let tv = -v(o)/v(oy)
 let adb = db(v(o)/v(det))
 meas ac a0_lg_db find adb at=10
 set p_v = $curplot
+set p_a0 = $curplot
 alter @vz[acmag]=0
 alter @iz[acmag]=1
 ac dec 40 10 10g
@@ -317,6 +332,9 @@ let ugf_lg_mhz = {$p_lh}.ugf_lh/1e6
 if pm_lg_open_deg < pm_lg_hold_deg
   let ugf_lg_mhz = {$p_lo}.ugf_lo/1e6
 end
+let a0_db = {$p_a0}.a0_lg_db
+let csa_vsat_min_mv = {$p_op_lh}.csa_vsat_min_mv
+print a0_db csa_vsat_min_mv
 print op_error_mv servo_db
 if op_error_mv <= 10
   print pm_reset_deg ugf_reset_mhz pm_reset_hold_deg pm_reset_open_deg

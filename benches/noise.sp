@@ -9,8 +9,8 @@ noise: high-gain noise at the held node HS, .noise at the integration point (CDS
 *
 * 1. Transient from power-up (uic), the channel's sequence at the cycle-table edges of
 *    rtl/lc_seq.sv (edge 0 at 0.2 us, 100 ns a cycle):
-*      0.7 us RST opens (low gain)   1.2..1.7 SRL   1.8 GSW opens (high gain)   2.3..2.8 SRH
-*      2.9..3.9 AZ   4.0 THR opens   4.1 THL closes (armed)   4.7 SS closes   6.0 end
+*      0.7 us RST opens (low gain)   1.2..1.7 SRL   1.8 GSW opens (high gain)   2.3..3.9 AZ
+*      3.3..3.8 SRH (inside AZ)   4.0 THR opens   4.1 THL closes (armed)   4.7 SS closes   6.0 end
 *    The levels of OUT, DET, x, the comparator's node a and the open hold nodes HRL and HRH
 *    are averaged over 5.8..6.0 us.
 * 2. Operating point at the same state (the sources' dc values are the final control levels).
@@ -59,22 +59,22 @@ vvddl vddl 0 {vddl}
 cdet det vdda 4f
 * bias current of the column
 xcol vdda 0 iref col_iref
-* thresholds through 10 kohm, 50 fF of line
-vtr tr0 0 {vthr}
+* thresholds VDDA - d (benches/thresholds.inc) through 10 kohm, 50 fF of line
+vtr vdda tr0 {d_r}
 rtr tr0 vthr 10k
 ctr vthr 0 50f
-vtl tl0 0 {vthl}
+vtl vdda tl0 {d_l}
 rtl tl0 vthl 10k
 ctl vthl 0 50f
-vth th0 0 {vthh}
+vth vdda th0 {d_h}
 rth th0 vthh 10k
 cth vthh 0 50f
 * controls at 1.2 V logic levels; dc = the level at the integration point (used by op, noise, ac)
 vcrst rst_s 0 dc 0 pwl(0 {vddl} 0.7u {vddl} 0.701u 0)
 vcgsw gsw_s 0 dc 0 pwl(0 {vddl} 1.8u {vddl} 1.801u 0)
 vcsrl srl_s 0 dc 0 pwl(0 0 1.2u 0 1.201u {vddl} 1.7u {vddl} 1.701u 0)
-vcsrh srh_s 0 dc 0 pwl(0 0 2.3u 0 2.301u {vddl} 2.8u {vddl} 2.801u 0)
-vcaz az_s 0 dc 0 pwl(0 0 2.9u 0 2.901u {vddl} 3.9u {vddl} 3.901u 0)
+vcsrh srh_s 0 dc 0 pwl(0 0 3.3u 0 3.301u {vddl} 3.8u {vddl} 3.801u 0)
+vcaz az_s 0 dc 0 pwl(0 0 2.3u 0 2.301u {vddl} 3.9u {vddl} 3.901u 0)
 vcthr thr_s 0 dc 0 pwl(0 {vddl} 4.0u {vddl} 4.001u 0)
 vcthl thl_s 0 dc {vddl} pwl(0 0 4.1u 0 4.101u {vddl})
 vcthh thh_s 0 dc 0
@@ -105,15 +105,18 @@ vtgt tgt 0 dc 0.9 ac 0
 vdet0 det0 0 dc 2.3
 eservo es det0 xch.out tgt 0.5
 lservo es det 1e26
-* pins of the other floating nodes: x, a, HRL, HRH, 1e26 H each from its transient level
+* pins of the other floating nodes: x, a, HRL, HRH and the CSA load's sampled bias VBNS (held
+* since the reset opened), 1e26 H each from its transient level
 vpx px 0 dc 0.9
-lpx px xch.xcore.xfb.x 1e26
+lpx px xch.xcore.x 1e26
 vpa pa 0 dc 0.7
 lpa pa xch.xcmp.a 1e26
 vphrl phrl 0 dc 1.8
 lphrl phrl hrl 1e26
 vphrh phrh 0 dc 1.8
 lphrh phrh hrh 1e26
+vpbs pbs 0 dc 0.6
+lpbs pbs xch.vbns 1e26
 * the simulator's temperature, read back as a node voltage
 btemp ptemp 0 v=temper
 .control
@@ -121,21 +124,23 @@ set num_threads=1
 * ok stays 1 only while every check passes; each check must pass positively (a missing
 * vector fails it), and only then are the figures printed and the spectrum written
 set ok = 1
-save v(xch.out) v(det) v(xch.xcore.xfb.x) v(xch.xcmp.a) v(hrl) v(hrh)
+save v(xch.out) v(det) v(xch.xcore.x) v(xch.xcmp.a) v(hrl) v(hrh) v(xch.vbns)
 tran 1n 6u 0 10n uic
 set tranplot = $curplot
 meas tran out_t avg v(xch.out) from=5.8u to=6u
 meas tran det_t avg v(det) from=5.8u to=6u
-meas tran x_t avg v(xch.xcore.xfb.x) from=5.8u to=6u
+meas tran x_t avg v(xch.xcore.x) from=5.8u to=6u
 meas tran a_t avg v(xch.xcmp.a) from=5.8u to=6u
 meas tran hrl_t avg v(hrl) from=5.8u to=6u
 meas tran hrh_t avg v(hrh) from=5.8u to=6u
+meas tran vbns_t avg v(xch.vbns) from=5.8u to=6u
 alter vtgt dc = out_t
 alter vdet0 dc = det_t
 alter vpx dc = x_t
 alter vpa dc = a_t
 alter vphrl dc = hrl_t
 alter vphrh dc = hrh_t
+alter vpbs dc = vbns_t
 save all
 * --- operating point
 op

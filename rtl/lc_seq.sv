@@ -32,12 +32,12 @@
 //
 //   Not to scale; one column for each edge at which something moves (event mode, cout
 //   still high at the high-threshold check, so gsw closes at e+11):
-//   edge   0    5    10   15   16   21   26   27   37   38   39   e+2  e+7  e+8  e+11 e+21 e+26 e+27 r+2  r+3
+//   edge   0    5    10   15   16   21   31   36   37   38   39   e+2  e+7  e+8  e+11 e+21 e+26 e+27 r+2  r+3
 //   rst    ~~~~~\_________________________________________________________________________________________/~~~~
 //   gsw    ~~~~~~~~~~~~~~~~~~~~\_________________________________________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 //   srl    __________/~~~~\____________________________________________________________________________________
-//   srh    _________________________/~~~~\_____________________________________________________________________
-//   az     ___________________________________/~~~~\___________________________________________________________
+//   srh    ______________________________/~~~~\________________________________________________________________
+//   az     _________________________/~~~~~~~~~~~~~~\___________________________________________________________
 //   thr    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_________________________________________________/~~~~
 //   thl    __________________________________________________/~~~~~~~~~\_______________________________________
 //   thh    _________________________________________________________________/~~~~~~~~~~~~~~~~~~~~~~~~\_________
@@ -48,8 +48,10 @@
 // Cycle table (edge at which each control changes):
 //    5  rst 1->0 (gsw stays 1: the low-gain reset level settles)
 //   10  srl 0->1            15  srl 1->0            16  gsw 1->0 (not in mode 2'b10)
-//   21  srh 0->1            26  srh 1->0            27  az 0->1
-//   37  az 1->0             38  thr 1->0            39  thl 0->1: ARMED
+//   21  az 0->1             31  srh 0->1 (inside AZ) 36  srh 1->0
+//   37  az 1->0 (one edge after srh opens)           38  thr 1->0    39  thl 0->1: ARMED
+//   A photon that arrives between srh opening (36) and az opening (37) is in the CDS and
+//   not in the trigger (no flag); one after az opens is flagged with its full charge.
 //   40..41 blank: the synchroniser still holds cout from before arming.
 //   The window takes cout(40) .. cout(39+win), each judged two edges later.
 //   Event mode (2'b00), first cout sample high at edge e (40 <= e <= 39+win):
@@ -101,7 +103,7 @@ module lc_seq (
   localparam int T_SRL = 5;  // low-gain reset level sampled
   localparam int T_HGSET = 5;  // gain chosen for the high-gain baseline
   localparam int T_SRH = 5;  // high-gain reset level sampled
-  localparam int T_AZ = 10;  // comparator auto-zero
+  localparam int T_AZ = 10;  // comparator auto-zero before SRH closes (AZ lasts T_AZ + T_SRH + 1)
   localparam int SYNC_LAT = 2;  // synchroniser depth: blanking after arming
   localparam int T_EVT = 5;  // event seen, low threshold kept
   localparam int T_THH = 3;  // high threshold applied before the check
@@ -115,7 +117,7 @@ module lc_seq (
   localparam logic [4:0] S_IDL1 = 5'd3;
   localparam logic [4:0] S_HGSET = 5'd4;
   localparam logic [4:0] S_SRH = 5'd5;
-  localparam logic [4:0] S_IDL2 = 5'd6;
+  localparam logic [4:0] S_AZEND = 5'd6;
   localparam logic [4:0] S_AZ = 5'd7;
   localparam logic [4:0] S_IDL3 = 5'd8;
   localparam logic [4:0] S_THROFF = 5'd9;
@@ -197,20 +199,20 @@ module lc_seq (
       end
       S_HGSET:
       if (cnt == 14'(T_HGSET - 1)) begin
-        state_d = S_SRH;
-        srh_d   = 1'b1;
-      end
-      S_SRH:
-      if (cnt == 14'(T_SRH - 1)) begin
-        state_d = S_IDL2;
-        srh_d   = 1'b0;
-      end
-      S_IDL2: begin
         state_d = S_AZ;
         az_d    = 1'b1;
       end
       S_AZ:
       if (cnt == 14'(T_AZ - 1)) begin
+        state_d = S_SRH;
+        srh_d   = 1'b1;
+      end
+      S_SRH:  // inside the auto-zero: the high-gain reset level is sampled while AZ holds
+      if (cnt == 14'(T_SRH - 1)) begin
+        state_d = S_AZEND;
+        srh_d   = 1'b0;
+      end
+      S_AZEND: begin  // one edge after SRH opens, AZ opens: the trigger is live from here
         state_d = S_IDL3;
         az_d    = 1'b0;
       end

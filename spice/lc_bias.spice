@@ -4,15 +4,18 @@
 * has no self-biased loop and no start-up state to lose. Every PMOS gate voltage is made by a PMOS
 * diode from VDDA, so VCP, VBP and VBC move with VDDA one for one (supply referencing).
 *
-* Ports: VDDA VSS IREF VBN VCN VCP VBP VBC
+* Ports: VDDA VSS IREF RST VBN VBNS VCN VCP VBP VBC
 *   IREF  1 uA flowing into the pin (bench or column bias)
-*   VBN   NMOS unit gate: w=1u l=4u carries 1 uA (CSA load)
+*   RST   the reset control at VDDA level (lc_ls OUT, high = reset on)
+*   VBN   NMOS unit gate: w=1u l=4u carries 1 uA (the comparator's and this block's sinks)
+*   VBNS  VBN sampled for the CSA's load: follows VBN while RST is high, held from the moment
+*         the reset opens until the next reset (see the sampling switch below)
 *   VCN   NMOS cascode gate, about 1.0 V
 *   VCP   PMOS cascode gate, about VDDA - 1.4 V
 *   VBP   PMOS unit gate: w=1u l=4u carries 1 uA (follower source)
 *   VBC   PMOS unit gate: w=1u l=4u carries 1 uA (comparator), a branch of its own so that the
 *         comparator's switching does not reach the follower's bias
-.subckt lc_bias VDDA VSS IREF VBN VCN VCP VBP VBC
+.subckt lc_bias VDDA VSS IREF RST VBN VBNS VCN VCP VBP VBC
 * reference diode: the NMOS unit, long L for matching with the CSA load (w=10u l=4u)
 xmrefn VBN VBN VSS VSS sg13_hv_nmos w=1u l=4u
 * IREF enters the diode through the kit's rppd (about 2 kohm), the pin's series element
@@ -37,4 +40,20 @@ xcdbc VBC VDDA cap_cmim w=3u l=3u
 xcdcp VCP VDDA cap_cmim w=3u l=3u
 xcdbn VBN VSS cap_cmim w=3u l=3u
 xcdcn VCN VSS cap_cmim w=3u l=3u
+* Sampled load bias. The CSA's load mirrors VBN 10x, so the noise of the reference diode and of
+* the column's source that feeds IREF reaches the CSA's output as 10x their current noise: with
+* a true 1 uA this was 80 % of the channel's noise, 17.6 to 21.3 e- in all (bench noise's split
+* by device). The load's gate is therefore sampled: the switch conducts while the reset is on
+* and opens with it, so from V_LG0 to the signal sample the load's gate holds one value and its
+* noise sample, frozen, falls out of the CDS (bench noise: 9.3 e- at tt, from 19.7). Hold
+* capacitance: the load's own gate (40 um2, about 0.2 pF) and the MIM below. Droop: the switch's junction leakage, about 1 fA at 60 C,
+* moves VBNS by about 5 uV in the 1 ms window (bench window prints the drift).
+* switch: minimum NMOS, its channel charge (about 0.3 fC) moves VBNS by about 1.5 mV once per
+* frame, a fixed offset of the load current that the reset level absorbs
+xmsbn VBNS RST VBN VSS sg13_hv_nmos w=0.3u l=0.45u
+* hold capacitor on VSS (the load's source), MIM 12 x 12 um (about 215 fF). A held gate follows
+* the load's drain through its Cgd, which adds gm * Cgd / C(VBNS) to the load's output
+* conductance: with the gate alone (about 0.2 pF) the CSA's A0 fell from 72 to 64 dB; with this
+* MIM it is 67.2 to 68.1 dB over the corners (bench loop, a0_db; 8 x 8 um gave 66.2 at tt)
+xcdbns VBNS VSS cap_cmim w=12u l=12u
 .ends lc_bias

@@ -27,8 +27,18 @@ xmamp d1 IN VDDA VDDA sg13_hv_pmos w=2.4u l=0.5u
 * PMOS cascode: gate at VCP (VDDA-referred) holds mamp's drain 0.4 V below VDDA, so mamp's Vsd and
 * its Miller capacitance do not move with OUT or with a supply step
 xmcas OUT VCP d1 VDDA sg13_hv_pmos w=2u l=0.5u
-* NMOS cascode: w=4u l=1u at 10 uA, Vgs about 0.7 V, keeps n1 near 0.3 V
-xmcasn OUT VCN n1 VSS sg13_hv_nmos w=4u l=1u
-* NMOS current source: 10 x the unit w=1u l=4u of lc_bias (same L for matching), Vdsat about 0.15 V
+* NMOS cascode: wide, so that its Vgs at 10 uA is small and n1 = VCN - Vgs sits above the load's
+* Vdsat: w=24u l=1u puts n1 at 0.33 to 0.36 V, the load's Vds - Vdsat at 84 to 86 mV over the
+* three corners (w=4u left it in triode, -18 to -39 mV, A0 55 to 59 dB; 16u gave 62 to 67 mV),
+* and costs only the floor: n1 + Vdsat of this device, 0.44 to 0.50 V (scratch op of lc_csa with
+* lc_bias at OUT = V_LG0; the loop bench prints the margins of the channel's own run)
+xmcasn OUT VCN n1 VSS sg13_hv_nmos w=24u l=1u
+* NMOS current source: 10 x the unit w=1u l=4u of lc_bias (same L for matching), Vdsat about 0.26 V;
+* its W/L is kept: a wider load has more gm and more noise
 xmload n1 VBN VSS VSS sg13_hv_nmos w=10u l=4u
+* noise-bandwidth capacitor on OUT, MIM 10 x 10 um (about 150 fF): the dominant pole of the CSA,
+* where its wide-band thermal noise arises; it takes over from the 600 fF that sat on SFO
+* (bench noise: 8.5 / 10.6 e- at tt / fast_hot with 96 fF left on SFO, against 11.4 / 13.1
+* without it) and raises the reset loop's margin (bench loop, pm_reset_deg 59 -> 79 at tt)
+xcout OUT VSS cap_cmim w=10u l=10u
 .ends lc_csa

@@ -33,16 +33,24 @@ xmrst OUT RSTB IN VDDA sg13_hv_pmos w=0.55u l=1.3u
 * drawn coupling from the reset gate line to IN (a Metal2 finger beside the IN wire, fringe
 * estimate 0.6 fF): the other half of the reset charge, 0.6 fF x VDDA, which scales with VDDA
 * alone. Together: V_LG0 0.80 to 0.90 V over the three corners (lc_ls-driven bench, schematic)
-* gain switch: minimum NMOS, so that its channel charge (about 0.4 fC at x = 0.9 V) is small;
-* on-resistance about 30 kohm, x settles in well under 1 ns
-xmgsw OUT GSW x VSS sg13_hv_nmos w=0.3u l=0.45u
-* dummy: source and drain on x, gate on GSWB: takes up the switch's channel charge and gate step
-* left on x. With the lc_ls edges (under 1 ns) the switch leaves more than half its charge on x,
-* so the dummy is sized by simulation, not at half width: w=0.4u gives V_HG0 - V_LG0 = 48, 40
-* and 59 mV at tt, slow_cold, fast_hot in the channel with its 600 fF SFO reservoir (hg_gain,
-* schematic; 0.35u gave 78 to 101 mV; 0.15u 200 to 270 mV; docs/notes/gain-switch-dummy.md).
-* When on (high gain) its gate capacitance ties x to the VDDA-level GSWB
-xmgswd x GSWB x VSS sg13_hv_nmos w=0.4u l=0.45u
+* gain switch: NMOS w=0.6u (twice the minimum width, so that a half-width dummy exists). With
+* sub-ns edges from lc_ls most of its channel charge leaves through OUT, which the loop holds,
+* so the share that lands on x is set by the length: l=0.8u balances the dummy below, V_HG0 -
+* V_LG0 = +21, +25, -13 mV at tt, slow_cold, fast_hot (bench hg_gain, schematic; l=0.45u gave
+* -186 mV, 0.7u -39 to -98 mV). On-resistance about 30 kohm: x settles within a few ns
+xmgsw OUT GSW x VSS sg13_hv_nmos w=0.6u l=0.8u
+* dummy: minimum NMOS w=0.3u l=0.45u, source and drain on x, clocked by dg, which rises only after
+* GSW has fallen (below): the charge that the opening switch leaves on floating x (its channel's
+* share and its gate step) is taken back by the dummy's channel as it forms, whatever the skew
+* between GSW and GSWB (bench hg_gain prints hg0_step_mv, V_HG0 - V_LG0)
+xmgswd x dg x VSS sg13_hv_nmos w=0.3u l=0.45u
+* dummy clock dg: GSW inverted, supplied from GSWB. lc_ls raises GSWB about 0.7 ns before GSW
+* falls, so a dummy on GSWB itself turned on while the switch still conducted and cancelled
+* nothing that landed on x. Pull-up from GSWB: narrow and long, so dg rises late (ns)
+xmdgp dg GSW GSWB VDDA sg13_hv_pmos w=0.3u l=2u
+* pull-down: strong against the pull-up, so dg stays low until GSW is under about 1 V, below the
+* level at which the switch turns off (x + Vt, about 2 V)
+xmdgn dg GSW VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 * shield of x: MIM 2 x 2 um to VDDA (about 6.3 fF); x follows VDDA in a supply step and the
 * switch charge is divided down (see above)
 xcsh x VDDA cap_cmim w=2u l=2u

@@ -17,16 +17,10 @@
 xmsf VSS IN SFO SFO sg13_hv_pmos w=4u l=1u
 * current source: 2 x the unit w=1u l=4u of lc_bias, same L for matching
 xmsfb SFO VBP VDDA VDDA sg13_hv_pmos w=2u l=4u
-* reservoir: MIM 20 x 20 um to VDDA (about 600 fF), for two reasons (benches cmp_thr, noise):
-* - when THH closes, the comparator's plate falls 2.2 V and pushes about 80 fC through Cth and
-*   Cc onto SFO; a PMOS follower pulled down only turns off, so with SFO bare it fell to about
-*   0.8 V and node a to -0.5 V, whose junctions then conducted and moved the high threshold by
-*   the history (docs/notes/cmp-high-threshold-step.md; 200 fF already keeps a above ground);
-* - it sets the noise bandwidth at the hold to gm/(2 pi C), about 12 MHz with the 100 fF hold
-*   capacitor, which cuts the CSA's wide-band white noise (mostly the bias reference mirrored
-*   into the CSA's load): hg_erms 20.7 -> 15.5 e- at tt (docs/notes/hg-noise.md).
-* On VDDA, as the hold capacitors, so that a supply step moves SFO's surroundings together.
-* The 2 uA source slews it at about 3 V/us: a 0.6 V low-gain step settles within about 0.25 us,
-* inside the 0.5 us samples and 2.1 us after an event
-xcres SFO VDDA cap_cmim w=20u l=20u
+* reservoir: MIM 8 x 8 um to VDDA (about 96 fF), what is left of a 600 fF one: the comparator's
+* smaller coupling capacitors push less charge onto SFO when its high-threshold plate steps,
+* and the noise bandwidth is now set on OUT (lc_csa) where the noise arises. With the follower's
+* 2 uA it slews SFO at about 10 V/us. On VDDA, as the hold capacitors, so that a supply step
+* moves SFO's surroundings together (benches cmp_thr, noise)
+xcres SFO VDDA cap_cmim w=8u l=8u
 .ends lc_sf
