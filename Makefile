@@ -99,7 +99,7 @@ sim: rtl
 
 # The tests: measurement code (pytest), the sequencer's Icarus benches, then signoff on each
 # configuration in signoff/. Fails on any failure; SIGNOFF OPEN (all failures pending) passes.
-check: pytest rtl-test signoff
+check: pytest rtl-test signoff metal-check
 
 pytest:
 	python3 -m pytest -q tests
@@ -124,3 +124,21 @@ build/gds/lc_core.gds: layout/lc_core.py
 docs/img/lc_core_layout.png: layout/lc_core.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/lc_core.py build/gds/lc_core.gds $@
+
+# The crossings (outside CI): each block's shortest bench at the corners that the locked ones do
+# not pair (crossings/crossings.toml); docs/crossings.md records the results with this run.
+.PHONY: crossings
+crossings: rtl
+	signoff run crossings/crossings.toml
+
+# The schematic's metal estimates (spice/lc_core_est.spice) against the extracted layout, value by
+# value (lobe_charge/metal.py): the capacitance corner then moves the drawn values.
+.PHONY: metal-check estimates
+metal-check: build/gds/lc_core.gds
+	signoff extract signoff/lc_core.toml lc_core
+	python3 -m lobe_charge.metal spice/lc_core_est.spice build/extracted/lc_core.spice
+
+# The channel on lc_core's schematic with its metal estimates (outside CI), for the comparison
+# with the extracted core: crossings/estimates.toml.
+estimates: rtl
+	signoff run crossings/estimates.toml

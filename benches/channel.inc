@@ -9,7 +9,7 @@
 *     shifters, COUT back through a kit buffer
 *   - detector: 4 fF from DET to VDDA (the detector returns to the analog supply)
 *   - IREF 1 uA from the column source (benches/column.inc: a PMOS cascode mirror)
-*   - thresholds benches/thresholds.inc through 10 kohm each, 50 fF of line to VSS
+*   - thresholds VDDA - d (benches/thresholds.inc) through 10 kohm each, 50 fF of line to VSS
 *   - clock 10 MHz, 1 ns edges, through 1 kohm (rising at 50.5 ns + k x 100 ns)
 * Edge n of the sequencer's cycle table (rtl/lc_seq.sv) after a release of rst_n at T (on a
 * multiple of 100 ns) is at t = T - 49.5 ns + n x 100 ns.
@@ -24,14 +24,14 @@ vvddl vddl 0 {vddl}
 cdet det vdda 4f
 * bias current
 xcol vdda 0 iref col_iref
-* thresholds
-vtr tr0 0 {vthr}
+* thresholds: VDDA - d (benches/thresholds.inc)
+vtr vdda tr0 {d_r}
 rtr tr0 vthr 10k
 ctr vthr 0 50f
-vtl tl0 0 {vthl}
+vtl vdda tl0 {d_l}
 rtl tl0 vthl 10k
 ctl vthl 0 50f
-vth th0 0 {vthh}
+vth vdda th0 {d_h}
 rth th0 vthh 10k
 cth vthh 0 50f
 * clock and reset of the logic
@@ -44,10 +44,17 @@ rm0 m0_s m0 1k
 xseq vddl 0 clk rstn rd cout m1 m0 rst gsw srl srh ss az thr thl thh flag gain valid
 + lc_seq_live_pins win={win}
 xch vdda vddl 0 det iref vthr vthl vthh rst gsw srl srh ss az thr thl thh cout hrl hrh hs lc_front
-* readout lines of the held levels: 5 fF of wire each (the column's switches are later work)
-xwhrl hrl 0 cparasitic c=5f
-xwhrh hrh 0 cparasitic c=5f
-xwhs hs 0 cparasitic c=5f
+* readout routes of the held levels inside the pixel, to its readout switch (the column's, later
+* work, which keeps the column line off the hold node until readout): 5 fF of wire each, drawn
+* over the VDDA plane as the hold capacitors' bottom plates are (4.5 fF to VDDA, 0.5 fF to VSS),
+* so that a VDDA step moves a held level with VDDA (with all 5 fF to VSS a held level lagged a
+* 10 mV step by 0.55 mV: 10 e- in low gain; supply_step)
+xwhrl_a hrl vdda cparasitic c=4.5f
+xwhrl_g hrl 0 cparasitic c=0.5f
+xwhrh_a hrh vdda cparasitic c=4.5f
+xwhrh_g hrh 0 cparasitic c=0.5f
+xwhs_a hs vdda cparasitic c=4.5f
+xwhs_g hs 0 cparasitic c=0.5f
 * the logic's outputs FLAG GAIN VALID to the readout: 5 fF of wire each
 xwflag flag 0 cparasitic c=5f
 xwgain gain 0 cparasitic c=5f

@@ -112,7 +112,7 @@ xfb vdda 0 det oy rst_b gsw_h gsw_b x lc_fb
 xsf vdda 0 oy sfo vbp lc_sf
 * the core's drawn metal (spice/lc_core_est.spice: C1, C2, the reset coupling, wire loads),
 * on the load side of the break
-xmetal vdda 0 det oy sfo rst_b x d1 n1 lc_core_metal
+xmetal vdda 0 det oy sfo rst_b gsw_h vbns vcn x d1 n1 lc_core_metal
 
 * the follower's load: the three sampling switches and hold capacitors
 xsh vdda 0 sfo srl_h srl_b srh_h srh_b ss_h ss_b hrl hrh hs lc_sh

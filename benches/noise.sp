@@ -92,10 +92,17 @@ xch vdda vddl 0 det iref vthr vthl vthh rst gsw srl srh ss az thr thl thh cout h
 * COUT into the sequencer's first gate, a kit buffer, plus wire
 xbco cbuf cout vddl 0 sg13g2_buf_1
 xwc cout 0 cparasitic c=3f
-* readout lines of the held levels: 5 fF of wire each
-xwhrl hrl 0 cparasitic c=5f
-xwhrh hrh 0 cparasitic c=5f
-xwhs hs 0 cparasitic c=5f
+* readout routes of the held levels inside the pixel, to its readout switch (the column's, later
+* work, which keeps the column line off the hold node until readout): 5 fF of wire each, drawn
+* over the VDDA plane as the hold capacitors' bottom plates are (4.5 fF to VDDA, 0.5 fF to VSS),
+* so that a VDDA step moves a held level with VDDA (with all 5 fF to VSS a held level lagged a
+* 10 mV step by 0.55 mV: 10 e- in low gain; supply_step)
+xwhrl_a hrl vdda cparasitic c=4.5f
+xwhrl_g hrl 0 cparasitic c=0.5f
+xwhrh_a hrh vdda cparasitic c=4.5f
+xwhrh_g hrh 0 cparasitic c=0.5f
+xwhs_a hs vdda cparasitic c=4.5f
+xwhs_g hs 0 cparasitic c=0.5f
 * test charge for the gain (ac only): current drawn out of DET into VDDA
 idet det vdda dc 0 ac 1
 * bench-only DC pins (open at every analysed frequency); the dc values are set after the

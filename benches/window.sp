@@ -28,13 +28,14 @@ vvdda vdda 0 {vdd}
 vvddl vddl 0 {vddl}
 cdet det vdda 4f
 xcol vdda 0 iref col_iref
-vtr tr0 0 {vthr}
+* thresholds: VDDA - d (benches/thresholds.inc) through 10 kohm, 50 fF of line
+vtr vdda tr0 {d_r}
 rtr tr0 vthr 10k
 ctr vthr 0 50f
-vtl tl0 0 {vthl}
+vtl vdda tl0 {d_l}
 rtl tl0 vthl 10k
 ctl vthl 0 50f
-vth th0 0 {vthh}
+vth vdda th0 {d_h}
 rth th0 vthh 10k
 cth vthh 0 50f
 .param hi={vddl}
@@ -70,9 +71,17 @@ xwthr thr 0 cparasitic c=5f
 xwthl thl 0 cparasitic c=5f
 xwthh thh 0 cparasitic c=5f
 xwss ss 0 cparasitic c=5f
-xwhrl hrl 0 cparasitic c=5f
-xwhrh hrh 0 cparasitic c=5f
-xwhs hs 0 cparasitic c=5f
+* readout routes of the held levels inside the pixel, to its readout switch (the column's, later
+* work, which keeps the column line off the hold node until readout): 5 fF of wire each, drawn
+* over the VDDA plane as the hold capacitors' bottom plates are (4.5 fF to VDDA, 0.5 fF to VSS),
+* so that a VDDA step moves a held level with VDDA (with all 5 fF to VSS a held level lagged a
+* 10 mV step by 0.55 mV: 10 e- in low gain; supply_step)
+xwhrl_a hrl vdda cparasitic c=4.5f
+xwhrl_g hrl 0 cparasitic c=0.5f
+xwhrh_a hrh vdda cparasitic c=4.5f
+xwhrh_g hrh 0 cparasitic c=0.5f
+xwhs_a hs vdda cparasitic c=4.5f
+xwhs_g hs 0 cparasitic c=0.5f
 xbco cbuf cout vddl 0 sg13g2_buf_1
 xwco cout 0 cparasitic c=3f
 * charges drawn out of DET into VDDA: 600 e- at 4.2 us (19.22 nA), 1617 e- at 999.7 us (51.81 nA)

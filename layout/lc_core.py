@@ -7,22 +7,26 @@ draws the wires, vias, fringe fingers and shields by hand. LVS schematic: spice/
 
 Floorplan (all in um; every place follows from the tables below and the PCells' boxes):
 
-    y ^   M5 VDDA plane over the fringe block, with the x MIM   |  MIM row (SFO, OUT)
-      |   fringe block: M2..M4 spines and fingers, VDDA walls   |
-      |   ---- TOP channel: one Metal3 track a net (x and DET lowest) ----
-      |   device row: p-substrate | VDDA n-well | links | SFO n-well
-      |   ---- BOTTOM channel ----
+    y ^                          fringe block over the cluster |  TOP tracks  |  MIM row
+      |   TOPL tracks (VBN VCN GSW) |  x and DET on Metal2    |  (no DET, x) |
+      |   device row: p-substrate ... [mgswd mgsw] | VDDA n-well [tvdda mrst mamp] ... | SFO well
+      |   ---- BOTTOM channel (gates of the switches, their OUT strips, every other strip) ----
       +------------------------------------------------------------------------------> x
 
-- Every device terminal gets a via1 and a Metal2 stub to its net's Metal3 track: gates up and
-  strips down, or, for the switches, gates down and strips up, so that no gate stub runs beside
-  its own device's strips. The fringe block and the MIMs come down to the TOP tracks on Metal4
-  stubs; nets in both channels are joined by Metal4 links between the VDDA and SFO wells.
-- DET is wired over the VDDA n-well only (its track, the block's spines). The block has VDDA
-  side walls, a VDDA top wall, VDDA Metal4 lines between the spines' stubs and a Metal5 VDDA
-  plane above; node x lives inside it, its MIM shield hangs from the plane (bottom plate VDDA),
-  and its wiring over the substrate runs over a Metal1 VDDA plate.
-- The gain switch and its dummy sit side by side in the same orientation.
+- Magic couples a wire to every other net within 8 um (its side halo), and a DET or x wire that
+  crosses a Metal3 track picks up about 35 aF a crossing. So DET and x have no track: the
+  switches and the reset device (the cluster) send only their x and DET terminals up, straight
+  into a zone above them that holds nothing else, where one Metal2 line a net joins them to the
+  fringe block right above. Gates and OUT strips of the cluster go down to the BOTTOM channel.
+- Every other device terminal gets a via1 and a Metal2 stub to its net's Metal3 track: TOPL
+  left of the cluster, TOP right of the block, BOTTOM below the row. Nets in two channels are
+  joined by Metal4 links.
+- The fringe block: VDDA left wall | x spine | C2 fingers | DET spine | C1 fingers below and
+  reset-coupling fingers above | OUT spine below, RSTB spine above; a VDDA top wall. OUT, RSTB
+  and VDDA leave the block to the right, so nothing crosses DET or x. The VDDA n-well reaches
+  over the switches under the zone and the block: DET and x see VDDA there, not the substrate.
+- The shield MIM of x sits left of the x spine; its own Metal5 plate is VDDA (vias to the left
+  wall) and its top plate reaches the x spine on TopMetal1. No Metal5 over DET.
 """
 import os
 import sys
@@ -39,10 +43,10 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell libra
 # Device table: every size of the cell, as in spice/lc_csa.spice, lc_fb.spice and lc_sf.spice.
 # A size change is made here only. MOS: PCell, W (um, total), L (um), fingers, the nets of
 # (source strips, gate, drain strips), and the side of the gate contact. The strips alternate
-# source, drain, source ... left to right. A device with its gate contact "down" has its
-# gate wired to the channel below the row and its strips to the channel above, so that no gate
-# stub runs beside a strip stub of its own device (the switches, whose gate edges must not
-# reach DET, x or OUT through the wiring).
+# source, drain, source ... left to right. A strip on DET or x goes up into the zone under the
+# fringe block, every other strip down to the BOTTOM channel; a gate contact goes to the side
+# given. The switches and the reset device have their gates "down", so no gate stub or track of
+# theirs comes near their DET or x strips.
 # ---------------------------------------------------------------------------------------------
 MOS = {
     # lc_csa xmamp: PMOS input device, gate area 1.2 um2 (Cgs near the 4 fF detector)
@@ -54,9 +58,10 @@ MOS = {
     # lc_csa xmload: NMOS current source, 10 x lc_bias's unit; four fingers of 2.5 um
     "mload": ("nmosHV", 10.0, 4.0, 4, ("VSS", "VBN", "n1"), "up"),
     # lc_fb xmrst: PMOS reset switch in the VDDA well (gate RSTB, low = reset)
-    "mrst": ("pmosHV", 0.55, 1.3, 1, ("DET", "RSTB", "OUT"), "down"),
+    # (OUT strip left, DET strip right: towards the input device and the DET spine above)
+    "mrst": ("pmosHV", 0.55, 1.3, 1, ("OUT", "RSTB", "DET"), "down"),
     # lc_fb xmgsw: NMOS gain switch, twice the minimum width (a half-size dummy exists)
-    "mgsw": ("nmosHV", 0.6, 0.8, 1, ("x", "GSW", "OUT"), "down"),
+    "mgsw": ("nmosHV", 0.6, 0.55, 1, ("x", "GSW", "OUT"), "down"),
     # lc_fb xmgswd: its dummy, half the switch, source and drain on x, clocked by dg; beside the
     # switch, same orientation
     "mgswd": ("nmosHV", 0.3, 0.45, 1, ("x", "dg", "x"), "down"),
@@ -76,47 +81,42 @@ TAPS = {
     "tvdda": ("ntap1", 1.0, 1.0, "VDDA"),
     "tsfo": ("ntap1", 1.0, 1.0, "SFO"),
 }
-# MIM capacitors (cap_cmim): W, L (um), top plate net, bottom plate net. A MIM on x hangs from
-# the fringe block's VDDA plane over the x spine; the others stand in the MIM row.
+# MIM capacitors (cap_cmim): W, L (um), top plate net, bottom plate net. The MIM on x stands left
+# of the fringe block, its Metal5 plate on the VDDA left wall; the others stand in the MIM row.
 MIM = {
-    # lc_fb xcsh: shield of x to VDDA, 2 x 2 um (about 6.3 fF)
-    "csh": (2.0, 2.0, "x", "VDDA"),
+    # lc_fb xcsh: shield of x to VDDA, 4 x 4 um (about 25 fF)
+    "csh": (4.0, 4.0, "x", "VDDA"),
     # lc_sf xcres: SFO reservoir to VDDA, 8 x 8 um (about 96 fF)
     "cres": (8.0, 8.0, "SFO", "VDDA"),
     # lc_csa xcout: noise-bandwidth capacitor from OUT to VSS, 10 x 10 um (about 150 fF)
     "cout": (10.0, 10.0, "OUT", "VSS"),
 }
-# Fringe block, spines left to right. After each spine: a finger field to the next spine
-# (name, fingers, overlap um) or a plain gap (um). Fingers and spines are stacked Metal2, Metal3
-# and Metal4 of one net each (no vias in the fingers; vias along the spines), 0.2 um wide at
-# 0.42 um space. Magic's sidewall coupling is k / (s + offset) per um and layer (k about 41, 38
-# and 50 aF for Metal2, 3 and 4): about 320 aF per um of stacked finger gap at 0.42 um. Each
-# field was then trimmed so that the extracted total, wiring included, meets the estimate
-# (docs/extraction.md).
-FRINGE = [
-    ("VDDA", 0.6),             # side wall of the shield
-    ("x", ("C2", 4, 1.85)),    # C2, DET to x: 2.35 fF
-    ("DET", ("C1", 2, 0.1)),   # C1, DET to OUT: 0.55 fF
-    ("OUT", 0.6),
-    ("VDDA", 1.0),             # wall between C1 and the reset coupling
-    ("DET", ("CCR", 2, 1.0)),  # reset gate coupling RSTB to DET: 0.6 fF
-    ("RSTB", 0.6),
-    ("VDDA", None),            # side wall
-]
-# Channels: Metal3 tracks, one a net ("" an empty slot). TOP from the row upward (gates of the
-# "up" devices, strips of the "down" ones, the block and the MIMs): x and DET first, so that
-# their stubs from the row are short, then VDDA; no control line beside OUT or DET. BOTTOM
-# from the row downward.
-TOP = ["x", "DET", "", "VDDA", "OUT", "VSS", "RSTB", "SFO", "GSW", "VBN", "VCN", "VBP", "VCP"]
+# Fringe block. Fingers and spines are stacked Metal2, Metal3 and Metal4 of one net each (vias
+# along the spines), 0.2 um wide at 0.42 um space: Magic's sidewall coupling is k / (s + offset)
+# per um and layer (k about 41, 38 and 50 aF for Metal2, 3 and 4), about 320 aF per um of
+# stacked finger gap. Each overlap was trimmed so that the extracted total, wiring and the
+# devices' own strips included, meets its aim (docs/extraction.md).
+C2_FINGERS, C2_OV = 4, 1.81   # x | DET field, fingers from x and DET in turn: C1 + C2 = 3.0 fF
+C1_OV = 1.48                  # one OUT finger under a DET finger: C1, DET to OUT, 0.6 fF
+CCR_OV = 0.97                 # one RSTB finger between two DET fingers: RSTB to DET, 0.6 fF
+# Channels: Metal3 tracks, one a net, from the row outward. TOP right of the block (OUT and
+# RSTB lowest: they leave the block below the top wall), TOPL left of the cluster, BOTTOM below.
+TOP = ["OUT", "RSTB", "SFO", "VDDA", "VSS", "GSW", "VCP", "VBP"]
+TOPL = ["VBN", "VCN", "GSW"]
 BOTTOM = ["VDDA", "SFO", "d1", "OUT", "n1", "VSS", "RSTB", "GSW", "GSWB", "dg"]
-# nets in both channels, joined by Metal4 links in the gap between the VDDA and SFO wells
-LINKS = ["OUT", "RSTB", "VDDA", "SFO", "VSS", "GSW"]
+ZONE = ("x", "DET")   # nets with no track: joined in the zone under the block
+# Metal4 links between two channels of a net: (net, from, to); the BOTTOM-TOP ones stand in the
+# gap between the VDDA and SFO wells, the TOPL one beside mdgn
+LINKS = [(n, "down", "up") for n in ("OUT", "RSTB", "VDDA", "SFO", "VSS", "GSW")]
+LINKS_L = [("GSW", "down", "upl")]
 PORTS = ["VDDA", "VSS", "DET", "OUT", "SFO", "RSTB", "GSW", "GSWB", "VBN", "VCN", "VCP", "VBP"]
-# Device row, left to right, by region: p-substrate, VDDA n-well, SFO n-well. The switches stand
-# at the VDDA well's edge, next to the fringe block that holds x.
-ROW = [["tvss", "mload", "tvss2", "mcasn", "mdgn", "mgswd", "mgsw"],
+# Device row, left to right, by region: p-substrate, VDDA n-well, SFO n-well. The cluster (the
+# switches, then in the well the reset device and the input device) stands together under the
+# block; mdgn (GSW gate) stays over 8 um away from x.
+ROW = [["tvss", "mdgn", "mload", "tvss2", "mcasn", "mgswd", "mgsw"],
        ["mrst", "mamp", "tvdda", "mcas", "msfb", "mdgp"],
        ["msf", "tsfo"]]
+CLUSTER = ["mgswd", "mgsw", "mrst", "mamp"]
 
 # ---------------------------------------------------------------------------------------------
 # Layers (GDS layer, datatype) and the spacings the script keeps, in nm
@@ -128,18 +128,20 @@ LY = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via
 DEV_GAP = 600         # between device boxes in a region
 GAPS = [1600, 7000]   # p-substrate to VDDA well; VDDA well to SFO well (PWell 1.8 um, the links)
 WELL_MARGIN = 700     # n-well beyond the PCells' own boxes
+WELL_DOWN = 3000      # the VDDA well's further reach down, under the BOTTOM channel
+NW_NPLUS = 700        # n-well over the switches: this far above their N+ Activ (NW.d1 0.62)
 TRACK_PITCH = 800     # Metal3 tracks, 0.2 wide
 FW, FS, FE = 200, 420, 400   # finger width, finger space, finger end gap
 SW = 300              # spine and wall width
-WALL_GAP = 500        # top wall to the signal spines' ends
+WALL_GAP = 600        # walls to the signal spines
+PITCH = FW + FS
+
 
 def nm(v):
     return int(round(v * 1000))
 
 
 lib = gdstk.Library("lc_core", unit=1e-6, precision=1e-9)
-# width of the fringe block (spines, finger fields, gaps), which the VDDA region must hold
-FB_W = sum(SW + (nm(a[2]) + 2 * FE if isinstance(a, tuple) else nm(a) if a else 0) for _, a in FRINGE)
 top = lib.new_cell("lc_core")
 
 
@@ -151,6 +153,22 @@ def rect(layer, x0, y0, x1, y1):
 
 def sq(layer, xc, yc, half):
     rect(layer, xc - half, yc - half, xc + half, yc + half)
+
+
+def stack(x0, y0, x1, y1):
+    """a Metal2-Metal4 stack (spine, wall or finger)"""
+    for m in ("Metal2", "Metal3", "Metal4"):
+        rect(m, x0, y0, x1, y1)
+
+
+def spine(x0, y0, x1, y1):
+    """a stacked spine or wall with via2 and via3 every 0.6 um along it"""
+    stack(x0, y0, x1, y1)
+    xc, yc = (x0 + x1) // 2, (y0 + y1) // 2
+    for p in range(250, max(x1 - x0, y1 - y0) - 250 + 1, 600):
+        xv, yv = (x0 + p, yc) if x1 - x0 > y1 - y0 else (xc, y0 + p)
+        sq("Via2", xv, yv, 95)
+        sq("Via3", xv, yv, 95)
 
 
 def pcell(kind, params, name):
@@ -183,11 +201,11 @@ def pcell(kind, params, name):
 
 # ---------------------------------------------------------------------------------------------
 # 1. Device row: PCells placed left to right, Activ bottoms at y = 0. Each terminal gets a via1
-#    and a Metal2 stub, up to the TOP channel or down to the BOTTOM one.
+#    and a Metal2 stub: DET and x strips up into the zone, other strips down, gates to their side.
 # ---------------------------------------------------------------------------------------------
-stubs = []      # (net, x, y_end, "up" or "down"): Metal2 from y_end to the net's track
-m4stubs = []    # (net, x, y_top): Metal4 from the block or a MIM down to the net's TOP track
-dev_box = {}
+stubs = []      # (net, x, y_end, "up" or "down"): Metal2 from y_end to the net's track or zone
+m4stubs = []    # (net, x, y_end): Metal4 from y_end to the net's TOP track
+dev_box, dev_top = {}, {}
 regions = []
 x = 0
 y_hi, y_lo = 0, 0   # highest and lowest gate pads
@@ -203,6 +221,7 @@ for r, region in enumerate(ROW):
         ox = x - bb[0]
         top.add(gdstk.Reference(g, (ox / 1000, 0)))
         dev_box[name] = (x, bb[1], x + bb[2] - bb[0], bb[3])
+        dev_top[name] = bb[3]
         act_top = max(b[3] for b in sh[LY["Activ"]])
         if name in TAPS:
             m1 = sh[LY["Metal1"]][0]
@@ -210,20 +229,21 @@ for r, region in enumerate(ROW):
             sq("Via1", xc, yc, 95)
             stubs.append((net, xc, yc + 145, "down"))
         else:
-            sd = "down" if gside == "up" else "up"
-            # strips: a via1 near the end that faces the strips' channel, a 0.45 um Metal1 pad
+            # strips: a via1 near the end that faces the strip's side, a 0.45 um Metal1 pad
             for i, st in enumerate(sh[LY["Metal1"]]):
                 xc = ox + (st[0] + st[2]) // 2
+                snet = nd if i % 2 else ns
+                sd = "up" if snet in ZONE else "down"
                 if act_top < 400:
                     ys = act_top // 2
                 else:
                     ys = act_top - 200 if sd == "up" else 200
                 if sd == "up":
                     rect("Metal1", xc - 105, ys - 305, xc + 105, ys + 145)
-                    stubs.append((nd if i % 2 else ns, xc, ys - 145, "up"))
+                    stubs.append((snet, xc, ys - 145, "up"))
                 else:
                     rect("Metal1", xc - 105, ys - 145, xc + 105, ys + 305)
-                    stubs.append((nd if i % 2 else ns, xc, ys + 145, "down"))
+                    stubs.append((snet, xc, ys + 145, "down"))
                 sq("Via1", xc, ys, 95)
             # gates: poly on to a contact 0.45 um beyond Activ, Metal1 pad, via1, Metal2 stub
             for pg in sh[LY["GatPoly"]]:
@@ -234,6 +254,7 @@ for r, region in enumerate(ROW):
                     rect("Metal1", xc - 105, yc - 145, xc + 105, yc + 305)
                     stubs.append((ngate, xc, yc - 145, "up"))
                     y_hi = max(y_hi, yc + 305)
+                    dev_top[name] = max(dev_top[name], yc + 305)
                 else:
                     yc = -450
                     rect("GatPoly", ox + pg[0], yc - 150, ox + pg[2], pg[1] + 10)
@@ -244,104 +265,87 @@ for r, region in enumerate(ROW):
                 sq("Via1", xc, yc, 95)
         y_hi = max(y_hi, act_top)
         x = dev_box[name][2] + DEV_GAP
-    if r == 1:
-        x = max(x, rx0 + FB_W + DEV_GAP)       # the VDDA region holds the fringe block
+        if name == CLUSTER[-1]:
+            # the block's columns follow the reset device's DET strip (XH): x spine left of it,
+            # DET spine between it and the input device's gate, OUT and RSTB spines beyond
+            XH = [s[1] for s in stubs if s[0] == "DET" and s[3] == "up"][0]
+            xs_x = XH - 100 - FS - SW               # x spine (its Metal2 line ends FS short of DET's)
+            xw = xs_x - WALL_GAP - SW               # VDDA left wall
+            xs_d = xs_x + SW + nm(C2_OV) + 2 * FE   # DET spine
+            xs_r = xs_d + SW + nm(max(C1_OV, CCR_OV)) + 2 * FE   # OUT spine below, RSTB above
+            x_o, x_r, x_v = xs_r + SW + 600, xs_r + SW + 1400, xs_r + SW + 2200   # exits
+            x = max(x, x_v + 150 + 2 * DEV_GAP)     # the next device's stubs clear the exits
     regions.append((rx0, x - DEV_GAP))
     if r < len(GAPS):
         x += GAPS[r] - DEV_GAP
 
 # ---------------------------------------------------------------------------------------------
-# 2. Channels: one Metal3 track a net
+# 2. Channels: one Metal3 track a net; the zone's Metal2 lines for x and DET
 # ---------------------------------------------------------------------------------------------
 track_y = {}
-for i, net in enumerate(TOP):
-    if net:
-        track_y[("up", net)] = y_hi + 1000 + i * TRACK_PITCH
-for i, net in enumerate(BOTTOM):
-    if net:
-        track_y[("down", net)] = y_lo - 1000 - i * TRACK_PITCH
-y_fb = y_hi + 1000 + len(TOP) * TRACK_PITCH     # the fringe block's bottom
+for side, names, y0, step in (("up", TOP, y_hi + 1000, TRACK_PITCH), ("upl", TOPL, y_hi + 1000, TRACK_PITCH),
+                              ("down", BOTTOM, y_lo - 1000, -TRACK_PITCH)):
+    for i, net in enumerate(names):
+        track_y[(side, net)] = y0 + i * step
+y_fb = y_hi + 1000 + len(TOP) * TRACK_PITCH     # the MIM row's reference
+x_cl = dev_box[CLUSTER[0]][0]
+stubs = [(n, xs, ye, "zone" if n in ZONE else "upl" if sd == "up" and xs < x_cl else sd)
+         for n, xs, ye, sd in stubs]
+y_z = max(dev_top[n] for n in CLUSTER) + 500    # the zone's lines, over every cluster pad
 
 # ---------------------------------------------------------------------------------------------
-# 3. Fringe block over the VDDA n-well, left-aligned with the well's devices
+# 3. Fringe block right above the zone
 # ---------------------------------------------------------------------------------------------
-METALS = ("Metal2", "Metal3", "Metal4")
-nf_max = max(f[1] for _, f in FRINGE if isinstance(f, tuple))
-ys0 = y_fb                                 # signal spines' bottom
-ys1 = ys0 + nf_max * (FW + FS) - FS + 400  # signal spines' top
-yt = ys1 + WALL_GAP                        # top wall's bottom
-bx = regions[1][0]
-spine_x = []
-x = bx
-for net, after in FRINGE:
-    spine_x.append((net, x))
-    x += SW
-    if isinstance(after, tuple):
-        _, nf, ov = after
-        xl, xr = x, x + nm(ov) + 2 * FE
-        # a VDDA Metal4 line down the field's middle to the VDDA track: keeps the two spines'
-        # Metal4 stubs, which run down side by side, from coupling outside the field
-        m4stubs.append(("VDDA", (xl + xr) // 2, ys0 - 300))
-        for i in range(nf):
-            yf = ys0 + 200 + i * (FW + FS)
-            x0, x1 = (xl, xr - FE) if i % 2 == 0 else (xl + FE, xr)
-            for m in METALS:
-                rect(m, x0, yf, x1, yf + FW)
-        x = xr
-    elif after is not None:
-        x += nm(after)
-bx1 = x
-for k, (net, sx) in enumerate(spine_x):
-    # a signal spine is as tall as the fingers of its fields (less facing length to the next)
-    nfk = max([FRINGE[j][1][1] for j in (k - 1, k) if 0 <= j < len(FRINGE) and
-               isinstance(FRINGE[j][1], tuple)] or [1])
-    y1 = yt + SW if net == "VDDA" else ys0 + nfk * (FW + FS) - FS + 400
-    for m in METALS:
-        rect(m, sx, ys0, sx + SW, y1)
-    for yv in range(ys0 + 250, y1 - 250 + 1, 600):
-        sq("Via2", sx + SW // 2, yv, 95)
-        sq("Via3", sx + SW // 2, yv, 95)
-    m4stubs.append((net, sx + SW // 2, ys0 + 200))
-for m in METALS:
-    rect(m, bx, yt, bx1, yt + SW)           # top wall
+nrow = max(C2_FINGERS, 4)
+ys0 = y_z + 400                                 # fingers from ys0 + 200, one a PITCH
+ytop = ys0 + nrow * PITCH - FS + 400            # signal spines' top
+yt = ytop + WALL_GAP                            # top wall's bottom
+spine(xs_x, y_z - 100, xs_x + SW, ytop)         # x, down to its zone line
+spine(xs_d, y_z - 100, xs_d + SW, ytop)         # DET, down to its zone line
+spine(xw, ys0, xw + SW, yt + SW)                # left wall (VDDA), clear of x's zone line
+spine(xw, yt, x_v + 150, yt + SW)               # top wall, out to the VDDA exit
+for i in range(C2_FINGERS):                     # C2: x and DET fingers in turn
+    yf = ys0 + 200 + i * PITCH
+    if i % 2 == 0:
+        stack(xs_x + SW, yf, xs_d - FE, yf + FW)
+    else:
+        stack(xs_x + SW + FE, yf, xs_d, yf + FW)
+xl, xr = xs_d + SW, xs_r                        # right field: OUT, DET, RSTB, DET fingers upward
+for i, (x0, x1) in enumerate([(xr - FE - nm(C1_OV), xr), (xl, xr - FE), (xr - FE - nm(CCR_OV), xr), (xl, xr - FE)]):
+    yf = ys0 + 200 + i * PITCH
+    stack(x0, yf, x1, yf + FW)
+y_o1, y_r0 = ys0 + 200 + FW + FS // 2, ys0 + 200 + 2 * PITCH - FS // 2
+spine(xs_r, ys0, xs_r + SW, y_o1)               # OUT spine, beside the OUT finger
+spine(xs_r, y_r0, xs_r + SW, ytop)              # RSTB spine, beside the RSTB finger
+# exits to the right on Metal4, then down or up to the TOP tracks
+for net, xe, ye in (("OUT", x_o, ys0 + 300), ("RSTB", x_r, ytop - 250)):
+    rect("Metal4", xs_r, ye - 100, xe + 100, ye + 100)
+    m4stubs.append((net, xe, ye))
+m4stubs.append(("VDDA", x_v, yt + SW // 2))
 
-# MIM on x over the x spine, with a via stack from the spine through a hole in the VDDA plane
-plane = [bx - 200, ys0, bx1 + 200, yt + SW + 200]
-holes = []
-xs_spine = [sx for net, sx in spine_x if net == "x"][0] + SW // 2
-for name, (w, l, tnet, bnet) in MIM.items():
-    if tnet != "x":
-        continue
-    g, sh, bb = pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}, name)
-    yi = ys1 - 400                                    # island centre, on the x spine
-    sq("Via4", xs_spine, yi, 95)
-    sq("Metal5", xs_spine, yi, 310)
-    sq("TopVia1", xs_spine, yi, 210)
-    holes.append((xs_spine - 910, yi - 910, xs_spine + 910, yi + 910))
-    mx0, my0 = xs_spine - nm(w) // 2, yi + 910 + 600  # MIM box: 0.6 um inside the plane
-    top.add(gdstk.Reference(g, (mx0 / 1000, my0 / 1000)))
-    rect("TopMetal1", xs_spine - 820, yi - 630, xs_spine + 820, my0 + nm(l) - 370)  # TM1.a 1.64
-    plane = [min(plane[0], mx0 - 600), plane[1], max(plane[2], mx0 + nm(w) + 600),
-             max(plane[3], my0 + nm(l) + 600)]
-pl = [gdstk.rectangle((plane[0] / 1000, plane[1] / 1000), (plane[2] / 1000, plane[3] / 1000))]
-for h in holes:
-    pl = gdstk.boolean(pl, gdstk.rectangle((h[0] / 1000, h[1] / 1000), (h[2] / 1000, h[3] / 1000)),
-                       "not")
-for p in pl:
-    p.layer, p.datatype = LY["Metal5"]
-    top.add(p)
-for xv in range(bx + 300, bx1 - 300, 800):   # plane to the top wall
-    if not any(h[0] - 200 <= xv <= h[2] + 200 for h in holes):
-        sq("Via4", xv, yt + SW // 2, 95)
+# MIM on x: left of the x spine, its own Metal5 plate tied to the left wall by via4s, its top
+# plate out to an island on the x spine on TopMetal1
+w, l, tnet, bnet = MIM["csh"]
+g, sh, bb = pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}, "csh")
+xsc = xs_x + SW // 2
+mx0, my0 = xsc - 310 - 300 - 600 - nm(w), y_z + 200     # plate 0.3 um left of the island
+top.add(gdstk.Reference(g, (mx0 / 1000, my0 / 1000)))
+yi = my0 + nm(l) // 2
+sq("Via4", xsc, yi, 95)
+sq("Metal5", xsc, yi, 310)
+sq("TopVia1", xsc, yi, 210)
+rect("TopMetal1", mx0 + 370, yi - 820, xsc + 820, yi + 820)   # TM1.a 1.64
+for yv in range(max(my0 - 600, ys0) + 300, min(my0 + nm(l) + 600, yt + SW) - 300 + 1, 600):   # on the wall
+    sq("Via4", xw + SW // 2, yv, 95)
 
 # ---------------------------------------------------------------------------------------------
-# 4. MIM row: right of the fringe block; bottom plate down through a Metal5 tab, top plate
-#    through a TopMetal1 tab to a Metal5 island; Metal4 stubs down to the TOP tracks
+# 4. MIM row: right of the links; bottom plate down through a Metal5 tab, top plate through a
+#    TopMetal1 tab to a Metal5 island; Metal4 stubs down to the TOP tracks
 # ---------------------------------------------------------------------------------------------
 xl0 = regions[1][1] + WELL_MARGIN + 600      # Metal4 links between the channels (section 5)
-x = max(bx1, plane[2], xl0 + len(LINKS) * TRACK_PITCH) + 2000
+x = max(x_v, xl0 + len(LINKS) * TRACK_PITCH) + 2000
 for name, (w, l, tnet, bnet) in MIM.items():
-    if tnet == "x":
+    if name == "csh":
         continue
     g, sh, bb = pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}, name)
     px0, py0 = x, y_fb + 2000                  # the PCell's Metal5 plate, lower left
@@ -357,58 +361,49 @@ for name, (w, l, tnet, bnet) in MIM.items():
     rect("TopMetal1", xt - 820, yi - 630, xt + 820, my0 + nm(l) // 2)
     m4stubs.append((tnet, xt, yi + 145))
     x = px0 + (bb[2] - bb[0]) + 2000
-x_right = x
 
 # ---------------------------------------------------------------------------------------------
-# 5. Stubs, links and tracks
+# 5. Stubs, links, tracks and the zone's lines
 # ---------------------------------------------------------------------------------------------
 span = {}
 for net, xs, ye, side in stubs:
-    ty = track_y[(side, net)]
-    if side == "up":
-        rect("Metal2", xs - 100, ye, xs + 100, ty + 145)
-    else:
-        rect("Metal2", xs - 100, ty - 145, xs + 100, ye)
-    sq("Via2", xs, ty, 95)
+    ty = y_z if side == "zone" else track_y[(side, net)]
+    rect("Metal2", xs - 100, min(ye, ty - 145), xs + 100, max(ye, ty + (100 if side == "zone" else 145)))
+    if side != "zone":
+        sq("Via2", xs, ty, 95)
     span.setdefault((side, net), []).append(xs)
-for net, xs, yt_ in m4stubs:
+for net, xs, ye in m4stubs:
     ty = track_y[("up", net)]
-    rect("Metal4", xs - 100, ty - 145, xs + 100, yt_)
+    rect("Metal4", xs - 100, min(ye, ty) - 145, xs + 100, max(ye, ty) + 145)
     sq("Via3", xs, ty, 95)
     span.setdefault(("up", net), []).append(xs)
-for i, net in enumerate(LINKS):
-    xs = xl0 + i * TRACK_PITCH
-    yb, yu = track_y[("down", net)], track_y[("up", net)]
+links = [(n, s0, s1, xl0 + i * TRACK_PITCH) for i, (n, s0, s1) in enumerate(LINKS)]
+links += [(n, s0, s1, dev_box["mdgn"][0] - DEV_GAP // 2) for n, s0, s1 in LINKS_L]
+for net, s0, s1, xs in links:
+    yb, yu = track_y[(s0, net)], track_y[(s1, net)]
     rect("Metal4", xs - 100, yb - 145, xs + 100, yu + 145)
     sq("Via3", xs, yb, 95)
     sq("Via3", xs, yu, 95)
-    span[("down", net)].append(xs)
-    span[("up", net)].append(xs)
+    span[(s0, net)].append(xs)
+    span[(s1, net)].append(xs)
     m4stubs.append((net, xs, yu))
-# x over the p-substrate (from the switches to the VDDA well) runs over a Metal1 VDDA plate,
-# tied to the VDDA track by a via stack in the gap before the well: x sees VDDA, not VSS
-sw = dev_box["mgswd"]
-act_sw = max(MOS[n][1] / MOS[n][3] for n in ("mgswd", "mgsw"))
-xr = regions[1][0] - 200
-rect("Metal1", sw[0], nm(act_sw) + 450, xr, track_y[("up", "x")] + 400)
-xv = xr - 300
-sq("Via1", xv, track_y[("up", "x")] + 200, 95)
-rect("Metal2", xv - 100, track_y[("up", "x")] + 55, xv + 100, track_y[("up", "VDDA")] + 145)
-sq("Via2", xv, track_y[("up", "VDDA")], 95)
-span[("up", "VDDA")].append(xv)
+span[("zone", "x")].append(xs_x + SW - 100)
+span[("zone", "DET")].append(xs_d + 100)
 labelled = set()
 for (side, net), xs in sorted(span.items()):
-    x0, x1 = min(xs) - 150, max(xs) + 150
-    x1 = max(x1, x0 + 800)                      # Metal3 area 0.144 um2
-    ty = track_y[(side, net)]
-    rect("Metal3", x0, ty - 100, x1, ty + 100)
-    if net in PORTS and net not in labelled and (side == "down" or ("down", net) not in span):
+    x0, x1 = min(xs) - 100, max(xs) + 100
+    if side != "zone":
+        x0, x1 = x0 - 50, max(x1 + 50, x0 + 750)   # Metal3 area 0.144 um2
+    ty, m = (y_z, 10) if side == "zone" else (track_y[(side, net)], 30)
+    top.add(gdstk.rectangle((x0 / 1000, (ty - 100) / 1000), (x1 / 1000, (ty + 100) / 1000), layer=m))
+    if net in PORTS and net not in labelled and (side in ("down", "zone") or ("down", net) not in span):
         labelled.add(net)
         top.add(gdstk.rectangle((x0 / 1000, (ty - 100) / 1000), ((x0 + 400) / 1000, (ty + 100) / 1000),
-                                layer=30, datatype=2))
-        top.add(gdstk.Label(net, ((x0 + 200) / 1000, ty / 1000), layer=30, texttype=25))
+                                layer=m, datatype=2))
+        top.add(gdstk.Label(net, ((x0 + 200) / 1000, ty / 1000), layer=m, texttype=25))
 missing = set(PORTS) - labelled
-if missing or set(n for s_, n in span) != set(n for s_, n in track_y):
+if missing or set(k for k in span if k[0] != "zone") != set(k for k in track_y if k in span) or \
+        any(k not in span for k in track_y):
     raise SystemExit(f"ports or tracks without a connection: {missing}")
 
 # ---------------------------------------------------------------------------------------------
@@ -420,9 +415,12 @@ def boxes(names):
 
 
 v = boxes(ROW[1])
-# one VDDA well under the devices, the TOP channel and the fringe block (DET and x over VDDA)
-rect("NWell", v[0] - WELL_MARGIN, v[1] - WELL_MARGIN, max(v[2], bx1) + WELL_MARGIN,
-     plane[3] + WELL_MARGIN)
+# VDDA well under its devices and the block, and over the switches (from NW_NPLUS above their
+# N+ Activ) under the zone and the block: DET and x see VDDA, not the substrate
+rect("NWell", v[0] - WELL_MARGIN, v[1] - WELL_MARGIN - WELL_DOWN, max(v[2], x_v + 150) + WELL_MARGIN,
+     yt + SW + WELL_MARGIN)
+rect("NWell", min(x_cl, mx0 - 600), max(MOS[n][1] / MOS[n][3] for n in CLUSTER[:2]) * 1000 + NW_NPLUS,
+     v[0], yt + SW + WELL_MARGIN)
 s = boxes(ROW[2])
 rect("NWell", s[0] - WELL_MARGIN, s[1] - WELL_MARGIN, s[2] + WELL_MARGIN, s[3] + WELL_MARGIN)
 a = boxes(sum(ROW, []))
@@ -430,7 +428,7 @@ rect("ThickGateOx", a[0] - 300, min(a[1], y_lo) - 300, a[2] + 300, max(a[3], y_h
 
 
 # the script's own check: Metal2 stubs of different nets on one side, and Metal4 stubs, apart
-for lst in ([t for t in stubs if t[3] == "up"], [t for t in stubs if t[3] == "down"], m4stubs):
+for lst in [[t for t in stubs if t[3] == sd] for sd in ("up", "upl", "down", "zone")] + [m4stubs]:
     for i, t1 in enumerate(lst):
         for t2 in lst[i + 1:]:
             if t1[0] != t2[0] and abs(t1[1] - t2[1]) < 410:
@@ -439,7 +437,8 @@ for lst in ([t for t in stubs if t[3] == "up"], [t for t in stubs if t[3] == "do
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lc_core.gds"
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 lib.write_gds(out)
-print(f"{out}: {x_right / 1000:.1f} x {(plane[3] - track_y[('down', BOTTOM[-1])]) / 1000:.1f} um")
+(bx0, by0), (bx1, by1) = top.bounding_box()
+print(f"{out}: {bx1 - bx0:.1f} x {by1 - by0:.1f} um")
 
 # ---------------------------------------------------------------------------------------------
 # 7. A small picture for the docs (klayout's own image export, the kit's layer colours)

@@ -1,14 +1,18 @@
 * lc_csa: PMOS-input cascoded common-source charge amplifier with a cascoded NMOS current-source load
 *
-* Supply VDDA 3.3 V +-10 %, 10 uA (10 x the 1 uA reference through VBN).
-* Open-loop gain: the cascodes put both output resistances near 1 Gohm; DC gain well above the
-* 2000 that keeps the gain error between 600 e- and 5.9 keV under 1 % (bench loop, low gain).
-* Output swing: floor = n1 + Vdsat of the NMOS cascode, about 0.45 V; the upper end is set by the
-* follower that reads OUT, not by this stage.
-* Input: IN rests at VDDA - Vsg(mamp), about 2.36 V at tt; every capacitance of IN is referred to VDDA
-* (source, n-well and gate-source of mamp), so a supply step moves IN with VDDA.
-* Stability: the dominant pole is at OUT; the loop is closed by lc_fb (benches loop, pm_lg_deg and
-* pm_reset_deg).
+* Supply VDDA 3.3 V +-10 %, 10.5 uA at tt (10 x the 1 uA reference through VBNS, the load's bias
+* sampled while the reset is on: lc_bias).
+* Open-loop gain A0 (bench loop, a0_db, at OUT = V_LG0): 72 dB with the load's gate driven,
+* 67 to 68 dB with it held on VBNS (its Cgd feeds OUT back into the held gate); the four devices
+* keep at least 85 mV of Vds - Vdsat (csa_vsat_min_mv). Schematic, 2026-12-23.
+* Output swing: floor = n1 + Vdsat of the NMOS cascode, 0.44 to 0.50 V over the corners; the upper
+* end is set by the follower that reads OUT, not by this stage.
+* Input: IN rests at VDDA - Vsg(mamp), about 2.33 V at tt; every capacitance of IN is referred to
+* VDDA (source, n-well and gate-source of mamp), so a supply step moves IN with VDDA.
+* Operating point at V_LG0, tt (loop bench's low-gain op, schematic): mamp 10.5 uA, gm 55 uS
+* (gm/ID 5.2, strong inversion), gds 0.8 uS; load gm 66 uS.
+* Stability: the dominant pole is at OUT (the 150 fF MIM below); the loop is closed by lc_fb
+* (bench loop, pm_lg_deg and pm_reset_deg).
 *
 * Devices only (the drawn core's LVS schematic): its wire loads are in spice/lc_core_est.spice.
 *
@@ -20,9 +24,8 @@
 *        ports so that lc_core_est can load them with their wire estimates
 .subckt lc_csa VDDA VSS IN OUT VBN VCN VCP d1 n1
 * input device: gate area 1.2 um2 (Cgs about 4 fF, near the 4 fF detector, the thermal-noise optimum);
-* W/L = 4.8. The first cut aimed at moderate inversion (gm/ID about 11 at 10 uA); the noise
-* bench's operating point shows 12.6 uA and gm/ID 4.8 (gm 61 uS, tt): strong inversion, so the
-* CSA's thermal noise is above the plan's (docs/notes/hg-noise.md; a wider device is open)
+* W/L = 4.8, gm/ID 5.2 at 10.5 uA (gm 55 uS, tt): strong inversion; its flicker noise, about 7 e-,
+* is the largest single term of the channel's noise (bench noise, flicker_e)
 xmamp d1 IN VDDA VDDA sg13_hv_pmos w=2.4u l=0.5u
 * PMOS cascode: gate at VCP (VDDA-referred) holds mamp's drain 0.4 V below VDDA, so mamp's Vsd and
 * its Miller capacitance do not move with OUT or with a supply step

@@ -33,12 +33,12 @@ xmrst OUT RSTB IN VDDA sg13_hv_pmos w=0.55u l=1.3u
 * drawn coupling from the reset gate line to IN (a Metal2 finger beside the IN wire, fringe
 * estimate 0.6 fF): the other half of the reset charge, 0.6 fF x VDDA, which scales with VDDA
 * alone. Together: V_LG0 0.80 to 0.90 V over the three corners (lc_ls-driven bench, schematic)
-* gain switch: NMOS w=0.6u (twice the minimum width, so that a half-width dummy exists). With
-* sub-ns edges from lc_ls most of its channel charge leaves through OUT, which the loop holds,
-* so the share that lands on x is set by the length: l=0.8u balances the dummy below, V_HG0 -
-* V_LG0 = +21, +25, -13 mV at tt, slow_cold, fast_hot (bench hg_gain, schematic; l=0.45u gave
-* -186 mV, 0.7u -39 to -98 mV). On-resistance about 30 kohm: x settles within a few ns
-xmgsw OUT GSW x VSS sg13_hv_nmos w=0.6u l=0.8u
+* gain switch: NMOS w=0.6u (twice the minimum width). With sub-ns edges from lc_ls most of its
+* channel charge leaves through OUT, which the loop holds, so its length sets the share that
+* lands on x against what the gated dummy below takes back: l=0.55u gives V_HG0 - V_LG0 = 20,
+* 18, 18 mV at tt, slow_cold, fast_hot on the extracted core with x's 4 x 4 um shield (bench
+* hg_gain; 0.7u gave 50 to 58 mV, 0.8u 56 to 87). On-resistance about 25 kohm
+xmgsw OUT GSW x VSS sg13_hv_nmos w=0.6u l=0.55u
 * dummy: minimum NMOS w=0.3u l=0.45u, source and drain on x, clocked by dg, which rises only after
 * GSW has fallen (below): the charge that the opening switch leaves on floating x (its channel's
 * share and its gate step) is taken back by the dummy's channel as it forms, whatever the skew
@@ -51,7 +51,9 @@ xmdgp dg GSW GSWB VDDA sg13_hv_pmos w=0.3u l=2u
 * pull-down: strong against the pull-up, so dg stays low until GSW is under about 1 V, below the
 * level at which the switch turns off (x + Vt, about 2 V)
 xmdgn dg GSW VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-* shield of x: MIM 2 x 2 um to VDDA (about 6.3 fF); x follows VDDA in a supply step and the
-* switch charge is divided down (see above)
-xcsh x VDDA cap_cmim w=2u l=2u
+* shield of x: MIM 4 x 4 um to VDDA (about 25 fF). In high gain x floats, and its capacitance to
+* VSS (the switch's and the dummy's junctions, about 1.3 fF drawn, and 0.7 fF of wiring) makes
+* it lag a VDDA step; the lag reaches OUT through C2 / C1. With 2 x 2 um (6.3 fF) a 10 mV step
+* moved the high-gain CDS by 27 e- on the extracted core, 16 e- with 4 x 4 um (supply_step)
+xcsh x VDDA cap_cmim w=4u l=4u
 .ends lc_fb

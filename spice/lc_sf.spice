@@ -5,15 +5,16 @@
 * SFO = OUT + Vsg, about 1.0 V above OUT; the current source needs about 0.25 V, so the ceiling of
 * OUT is about VDDA - 1.3 V (bench hg_gain prints v_hg0; the datasheet lists the window).
 * The current source's gate is VDDA-referred (VBP), so SFO - OUT does not move in a supply step.
-* Load: the 600 fF reservoir, three 100 fF hold capacitors (one at a time) and the comparator's
-* input capacitor; noise bandwidth gm/(2 pi C) about 12 MHz at the hold (bench noise).
+* Load: a 96 fF reservoir, three 100 fF hold capacitors (one at a time) and the comparator's
+* input capacitor. Operating point at V_LG0, tt (loop bench's low-gain op, schematic): 1.97 uA,
+* gm 19 uS (gm/ID 9.6), Vsg 0.80 V.
 *
 * Devices only (the drawn core's LVS schematic): its wire load is in spice/lc_core_est.spice.
 *
 * Ports: VDDA VSS IN SFO VBP
 .subckt lc_sf VDDA VSS IN SFO VBP
-* follower: w=4u l=1u in weak inversion at 2 uA (gm about 55 uS), low Vsg for a high ceiling;
-* n-well on SFO (own well)
+* follower: w=4u l=1u, moderate inversion at 2 uA (gm 19 uS, Vsg 0.80 V at tt), a low Vsg for a
+* high ceiling; n-well on SFO (own well)
 xmsf VSS IN SFO SFO sg13_hv_pmos w=4u l=1u
 * current source: 2 x the unit w=1u l=4u of lc_bias, same L for matching
 xmsfb SFO VBP VDDA VDDA sg13_hv_pmos w=2u l=4u

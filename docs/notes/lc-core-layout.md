@@ -33,3 +33,48 @@ runs beside its own device's strips; x and DET as the lowest tracks (short stubs
 Metal4 lines between the spines' stubs; x's wiring over the substrate on a Metal1 VDDA plate.
 Left open: C1 0.755 fF (0.55 planned), DET-VSS 0.175 fF (0.05), DET-VDDA 5.6 fF and x-VDDA
 4.4 fF (0.5 each): docs/extraction.md.
+
+## Rework of the couplings (2026-12-23)
+
+Each from `signoff extract signoff/lc_core.toml lc_core` or `signoff run signoff/lc_core.toml`
+on the GDS of layout/lc_core.py; the values are in docs/extraction.md (extracted).
+
+**Gain switch leaves 458 mV on OUT (extracted core, hg_gain): GSW-DET 0.082 fF, GSW-x
+0.229 fF, dg-x 0.048 fF.** Cause: the fringe block sat above the TOP Metal3 channel, so the
+Metal4 stubs of DET and x ran down across every track (GSW, VSS, OUT, RSTB ...); Magic gives
+a crossing about 35 aF (overlap 67 aF/um2 and the side-overlap fringe) and couples wires up
+to 8 um apart (sidehalo 8). Fix: DET and x have no track. The switches, the reset device and
+the input device stand together (the cluster) with the block right above them; their DET
+and x strips go up into a zone that holds nothing else, where one Metal2 line a net joins
+them to the spines; their gates and OUT strips go down to the BOTTOM channel; OUT, RSTB and
+VDDA leave the block to the right; mdgn (GSW gate) moved over 8 um away from x, and its GSW
+joins the BOTTOM track by a Metal4 link of its own. Now no Cw between DET and GSW, GSWB or dg;
+GSW-x 0.028 and dg-x 0.027 fF, the devices' own gates beside their x strips. V_HG0 - V_LG0
+52 to 62 mV over the three corners.
+
+**DET to VDDA 5.6 fF.** Cause: VDDA Metal4 lines beside DET's long Metal4 stubs, a Metal5 VDDA
+plane over the whole block (Metal4 under Metal5 67 aF/um2), DET's track and walls. Fix: DET
+is the zone line, the stubs and one spine; no Metal5 over DET (the x MIM stands left of the
+block on its own plate). Now 1.86 fF.
+
+**C1 0.755 fF with a wiring floor of 0.73.** Cause: DET's and OUT's stubs crossing and running
+beside each other in the channel. Fix: DET meets OUT only in the block (an OUT finger under a
+DET finger) and at the reset device's own strips. Floor now about 0.06 fF; C1 0.604 fF.
+
+**A floating net coupling 0.22 fF to DET and 0.27 fF to x** (first extraction of the rework).
+Cause: the walls were stacked Metal2-Metal4 with no vias, so their Metal2 and Metal3 floated.
+Fix: walls drawn like the spines, with a via2 and via3 every 0.6 um.
+
+**DRC, first run of the rework.** LU.a (P+ Activ of mdgp over 20 um from an n-tap: the tap had
+moved to the well's left end), NBL.b (the nBuLay the deck grows 1 um inside the L-shaped
+n-well left a 1.06 um notch to the tap's own nBuLay), M2.b (a zone stub 0.145 um past the zone
+line beside the DET spine), V3.b (the VDDA track's via3 under the top wall's via row). Fix:
+the tap back after the input device, zone stubs flush with the line, the VDDA track one slot
+higher.
+
+**Left open: DET to VSS 0.102 fF (aim 0.05).** Cause: Magic puts part of the fringe of every
+wire edge with no close neighbour on the substrate node, even deep inside an n-well (a lone
+3 um Metal2 line in a 40 x 40 um n-well: 0.047 fF to the substrate, 0.003 fF with neighbours at
+0.42 um). The well reaching 3 um further down took 0.024 fF off; more well, an x guard line
+beside the reset device's DET stub, or the block taken out changed it by 0.002 fF or less.
+Flanking DET's stubs and zone line with VDDA would cost about 70 aF/um of DET-VDDA per side.
