@@ -53,8 +53,8 @@ MOS = {
     "mamp": ("pmosHV", 2.4, 0.5, 1, ("VDDA", "DET", "d1"), "up"),
     # lc_csa xmcas: PMOS cascode, holds mamp's drain (d1) about 0.4 V below VDDA
     "mcas": ("pmosHV", 2.0, 0.5, 1, ("d1", "VCP", "OUT"), "up"),
-    # lc_csa xmcasn: NMOS cascode of the load, w=24u l=1u; eight fingers of 3 um (row height)
-    "mcasn": ("nmosHV", 24.0, 1.0, 8, ("n1", "VCN", "OUT"), "up"),
+    # lc_csa xmcasn: NMOS cascode of the load, w=36u l=1.5u; twelve fingers of 3 um (row height)
+    "mcasn": ("nmosHV", 36.0, 1.5, 12, ("n1", "VCN", "OUT"), "up"),
     # lc_csa xmload: NMOS current source, 10 x lc_bias's unit; four fingers of 2.5 um
     "mload": ("nmosHV", 10.0, 4.0, 4, ("VSS", "VBN", "n1"), "up"),
     # lc_fb xmrst: PMOS reset switch in the VDDA well (gate RSTB, low = reset)
@@ -78,6 +78,7 @@ MOS = {
 TAPS = {
     "tvss": ("ptap1", 1.0, 1.0, "VSS"),
     "tvss2": ("ptap1", 1.0, 1.0, "VSS"),   # a second tie: no N+ Activ over 20 um from one (LU.b)
+    "tvss3": ("ptap1", 1.0, 1.0, "VSS"),   # a third, after the wide cascode, for the switches (LU.b)
     "tvdda": ("ntap1", 1.0, 1.0, "VDDA"),
     "tsfo": ("ntap1", 1.0, 1.0, "SFO"),
 }
@@ -113,7 +114,7 @@ PORTS = ["VDDA", "VSS", "DET", "OUT", "SFO", "RSTB", "GSW", "GSWB", "VBN", "VCN"
 # Device row, left to right, by region: p-substrate, VDDA n-well, SFO n-well. The cluster (the
 # switches, then in the well the reset device and the input device) stands together under the
 # block; mdgn (GSW gate) stays over 8 um away from x.
-ROW = [["tvss", "mdgn", "mload", "tvss2", "mcasn", "mgswd", "mgsw"],
+ROW = [["tvss", "mdgn", "mload", "tvss2", "mcasn", "tvss3", "mgswd", "mgsw"],
        ["mrst", "mamp", "tvdda", "mcas", "msfb", "mdgp"],
        ["msf", "tsfo"]]
 CLUSTER = ["mgswd", "mgsw", "mrst", "mamp"]

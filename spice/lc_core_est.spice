@@ -33,30 +33,30 @@ xcw_det_a DET VDDA cparasitic c=1.85f
 xcw_det_g DET VSS cparasitic c=0.102f
 xcw_det_d1 DET d1 cparasitic c=0.0507f
 * x: its spine and the shield MIM's plate; to VSS, the wiring over the substrate
-xcw_x_a x VDDA cparasitic c=2.30f
-xcw_x_g x VSS cparasitic c=0.963f
-xcw_x_out x OUT cparasitic c=0.0651f
+xcw_x_a x VDDA cparasitic c=2.3f
+xcw_x_g x VSS cparasitic c=1.03f
+xcw_x_out x OUT cparasitic c=0.0614f
 xcw_x_gsw x GSW cparasitic c=0.0253f
-xcw_x_vcn x VCN cparasitic c=0.0578f
-xcw_x_n1 x n1 cparasitic c=0.0387f
+xcw_x_vcn x VCN cparasitic c=0.0269f
+xcw_x_n1 x n1 cparasitic c=0.00479f
 * OUT: its stubs, the channels' tracks and the OUT MIM's plate edges
-xcw_out_g OUT VSS cparasitic c=7.02f
+xcw_out_g OUT VSS cparasitic c=7.86f
 xcw_out_a OUT VDDA cparasitic c=2.11f
 xcw_out_rstb OUT RSTB cparasitic c=2.81f
-xcw_out_n1 OUT n1 cparasitic c=2.77f
-xcw_out_sfo OUT SFO cparasitic c=1.80f
+xcw_out_n1 OUT n1 cparasitic c=3.65f
+xcw_out_sfo OUT SFO cparasitic c=1.8f
 xcw_out_d1 OUT d1 cparasitic c=0.938f
 xcw_out_gsw OUT GSW cparasitic c=0.835f
-xcw_out_vcn OUT VCN cparasitic c=0.769f
+xcw_out_vcn OUT VCN cparasitic c=1.38f
 * SFO: the follower's stubs and the reservoir MIM's plate edges (the route to the holds and
 * the comparator is lc_front's)
 xcw_sfo_g SFO VSS cparasitic c=4.08f
-xcw_sfo_a SFO VDDA cparasitic c=2.80f
+xcw_sfo_a SFO VDDA cparasitic c=2.8f
 * CSA inner nets: the input device's drain d1, the load's drain n1
-xcw_d1_a d1 VDDA cparasitic c=1.20f
-xcw_n1_g n1 VSS cparasitic c=4.47f
-xcw_n1_vcn n1 VCN cparasitic c=0.727f
-xcw_n1_vbn n1 VBN cparasitic c=0.514f
+xcw_d1_a d1 VDDA cparasitic c=1.2f
+xcw_n1_g n1 VSS cparasitic c=6.02f
+xcw_n1_vcn n1 VCN cparasitic c=1.28f
+xcw_n1_vbn n1 VBN cparasitic c=0.513f
 .ends lc_core_metal
 .subckt lc_core VDDA VSS DET OUT SFO RSTB GSW GSWB VBN VCN VCP VBP
 xcsa VDDA VSS DET OUT VBN VCN VCP d1 n1 lc_csa

@@ -2,9 +2,10 @@
 *
 * Supply VDDA 3.3 V +-10 %, 10.5 uA at tt (10 x the 1 uA reference through VBNS, the load's bias
 * sampled while the reset is on: lc_bias).
-* Open-loop gain A0 (bench loop, a0_db, at OUT = V_LG0): 72 dB with the load's gate driven,
-* 67 to 68 dB with it held on VBNS (its Cgd feeds OUT back into the held gate); the four devices
-* keep at least 85 mV of Vds - Vdsat (csa_vsat_min_mv). Schematic, 2026-12-23.
+* Open-loop gain A0 (bench loop, a0_db, at OUT = V_LG0): 67.7 to 69.1 dB over the corners with the
+* load's gate held on VBNS (its Cgd feeds OUT back into the held gate); the four devices keep at
+* least 92 mV of Vds - Vdsat (csa_vsat_min_mv). Schematic with the drawn metal at its extracted
+* values (spice/lc_core_est.spice), 2026-12-23.
 * Output swing: floor = n1 + Vdsat of the NMOS cascode, 0.44 to 0.50 V over the corners; the upper
 * end is set by the follower that reads OUT, not by this stage.
 * Input: IN rests at VDDA - Vsg(mamp), about 2.33 V at tt; every capacitance of IN is referred to
@@ -31,11 +32,12 @@ xmamp d1 IN VDDA VDDA sg13_hv_pmos w=2.4u l=0.5u
 * its Miller capacitance do not move with OUT or with a supply step
 xmcas OUT VCP d1 VDDA sg13_hv_pmos w=2u l=0.5u
 * NMOS cascode: wide, so that its Vgs at 10 uA is small and n1 = VCN - Vgs sits above the load's
-* Vdsat: w=24u l=1u puts n1 at 0.33 to 0.36 V, the load's Vds - Vdsat at 84 to 86 mV over the
-* three corners (w=4u left it in triode, -18 to -39 mV, A0 55 to 59 dB; 16u gave 62 to 67 mV),
-* and costs only the floor: n1 + Vdsat of this device, 0.44 to 0.50 V (scratch op of lc_csa with
-* lc_bias at OUT = V_LG0; the loop bench prints the margins of the channel's own run)
-xmcasn OUT VCN n1 VSS sg13_hv_nmos w=24u l=1u
+* Vdsat (w=4u l=1u left the load in triode, -18 to -39 mV, A0 55 to 59 dB); long, so that its
+* gm ro lifts the load's output resistance, which the held gate (VBNS) lowers. w=36u l=1.5u: the
+* four devices keep 92 to 93 mV of Vds - Vdsat and A0 is 67.7 to 69.1 dB over the corners with
+* the drawn metal (bench loop: csa_vsat_min_mv, a0_db; w=24u l=1u gave 83 to 85 mV and 64.9 to
+* 66.8 dB); the floor, n1 plus this device's Vdsat, is 0.44 to 0.50 V
+xmcasn OUT VCN n1 VSS sg13_hv_nmos w=36u l=1.5u
 * NMOS current source: 10 x the unit w=1u l=4u of lc_bias (same L for matching), Vdsat about 0.26 V;
 * its W/L is kept: a wider load has more gm and more noise
 xmload n1 VBN VSS VSS sg13_hv_nmos w=10u l=4u

@@ -4,7 +4,7 @@
 * the comparator's COUT stage). Static current from VDDA about 18 uA: CSA 10, follower 2,
 * comparator 2, bias 5 (bench power: analog_uw).
 * One of each block and nine level shifters, one for each sequencer control:
-*   lc_bias  IREF (1 uA into the pin) -> VBN VCN VCP VBP VBC
+*   lc_bias  IREF (1 uA into the pin) -> VBN VBNS (sampled in reset) VCN VCP VBP VBC
 *   lc_core  CSA, feedback network, follower: DET -> OUT -> SFO
 *   lc_sh    three hold capacitors HRL HRH HS on VDDA, sampled from SFO
 *   lc_cmp   two-threshold chopper comparator on SFO -> COUT (1.2 V, high = threshold crossed)
@@ -25,10 +25,10 @@
 .include lc_ls.spice
 .subckt lc_front VDDA VDDL VSS DET IREF VTHR VTHL VTHH RST GSW SRL SRH SS AZ THR THL THH COUT
 + HRL HRH HS
-xbias VDDA VSS IREF vbn vcn vcp vbp vbc lc_bias
-xcore VDDA VSS DET out sfo rst_b gsw_h gsw_b vbn vcn vcp vbp lc_core
+xbias VDDA VSS IREF rst_h vbn vbns vcn vcp vbp vbc lc_bias
+xcore VDDA VSS DET out sfo rst_b gsw_h gsw_b vbns vcn vcp vbp lc_core
 xsh VDDA VSS sfo srl_h srl_b srh_h srh_b ss_h ss_b HRL HRH HS lc_sh
-xcmp VDDA VDDL VSS sfo VTHR VTHL VTHH az_h az_b thr_h thr_b thl_h thl_b thh_h thh_b vbc COUT
+xcmp VDDA VDDL VSS sfo VTHR VTHL VTHH az_h az_b thr_h thr_b thl_h thl_b thh_h thh_b vbn COUT
 + lc_cmp
 * level shifters: IN at 1.2 V from the sequencer's buffers, OUT/OUTB at VDDA levels
 xlsrst VDDA VDDL VSS RST rst_h rst_b lc_ls
@@ -40,13 +40,14 @@ xlsaz VDDA VDDL VSS AZ az_h az_b lc_ls
 xlsthr VDDA VDDL VSS THR thr_h thr_b lc_ls
 xlsthl VDDA VDDL VSS THL thl_h thl_b lc_ls
 xlsthh VDDA VDDL VSS THH thh_h thh_b lc_ls
-* rst_h drives nothing: a gate-sized stub keeps its shifter loaded like the others
-xcrsth rst_h VSS cparasitic c=1f
+* rst_h drives the sampling switch of the CSA load's bias in lc_bias
+xcwrsth rst_h VSS cparasitic c=1.5f
 * wire loads between the blocks (estimates: routes of 20 to 50 um in the pixel)
 * SFO: follower to the three sampling switches and the comparator's Cc, about 50 um
 xcwsfo sfo VSS cparasitic c=3f
 * bias lines across the pixel, about 30 um each
 xcwvbn vbn VSS cparasitic c=2f
+xcwvbns vbns VSS cparasitic c=2f
 xcwvcn vcn VSS cparasitic c=2f
 xcwvcp vcp VSS cparasitic c=2f
 xcwvbp vbp VSS cparasitic c=2f
