@@ -33,14 +33,15 @@ accept: the main function on transistors: gains from small pulses, then 5.9 and 
 .include $ROOT/benches/thresholds.inc
 vvdda vdda 0 {vdd}
 vvddl vddl 0 {vddl}
-* thresholds, shared by both channels (one source each through 10 kohm, as the column)
-vtr tr0 0 {vthr}
+* thresholds, shared by both channels (one source each, VDDA - d, benches/thresholds.inc,
+* through 10 kohm, as the column)
+vtr vdda tr0 {d_r}
 rtr tr0 vthr 10k
 ctr vthr 0 50f
-vtl tl0 0 {vthl}
+vtl vdda tl0 {d_l}
 rtl tl0 vthl 10k
 ctl vthl 0 50f
-vth th0 0 {vthh}
+vth vdda th0 {d_h}
 rth th0 vthh 10k
 cth vthh 0 50f
 * clock, reset and modes through 1 kohm; rd stays low (the hold keeps the samples until read)
@@ -83,7 +84,7 @@ idetb detb vdda pwl(0 0 4.45u 0 4.451u 64.09n 4.455u 64.09n 4.456u 0
 set num_threads=1
 save v(hsa) v(hrha) v(hrla) v(hsb) v(hrhb) v(hrlb) v(xa.xch.out) v(xb.xch.out)
 + i(v.xa.xcol.vmiref) i(v.xb.xcol.vmiref)
-+ v(xb.xch.xcore.xfb.x) v(gswb) v(flaga) v(gaina) v(valida) v(flagb) v(gainb) v(validb)
++ v(xb.xch.xcore.x) v(gswb) v(flaga) v(gaina) v(valida) v(flagb) v(gainb) v(validb)
 + @ideta[current] @idetb[current]
 * uic: the run starts from power-up with rst_n low (docs/notes/op-with-open-switches.md)
 tran 1n 14.55u 0 10n uic
@@ -119,7 +120,7 @@ meas tran ga4 find v(gainb) at=14.50u
 meas tran va4 find v(validb) at=14.50u
 * x against OUT in B 1 us after GSW closes in frame 2
 meas tran tg4 when v(gswb)=0.6 rise=1 td=11.2u
-meas tran xo4 find v(xb.xch.xcore.xfb.x) at={tg4+1u}
+meas tran xo4 find v(xb.xch.xcore.x) at={tg4+1u}
 meas tran oo4 find v(xb.xch.out) at={tg4+1u}
 let x_err_mv = 1000*abs(xo4 - oo4)
 let hg_uv_e = 1e6*(hs1 - hrh1)/q1_e

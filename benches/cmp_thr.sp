@@ -1,124 +1,168 @@
-cmp_thr: comparator thresholds in high-gain electrons, from a slow charge ramp after the auto-zero
-* The channel's analog part (spice/lc_front.spice) with the bench's detector, bias and thresholds
-* as in benches/channel.inc. The controls come from the bench, not from the live sequencer:
-* a threshold needs a slow ramp of several microseconds after the auto-zero, and the clock and
-* co-simulation of the live sequencer make a channel transient about three times slower (27 s
-* for the 14.45 us of hg_gain against about 9 s here), too slow for 20 mismatch samples in CI. The bench keeps the sequencer's order and
-* its 100 ns grid (rtl/lc_seq.sv), with at least one idle cycle between two changes.
+cmp_thr: comparator thresholds in high-gain electrons, from slow charge ramps after the auto-zero
+* One channel, its analog part (spice/lc_front.spice) on its bench as in benches/channel.inc
+* (detector 4 fF to VDDA, the column's 1 uA into IREF, the readout lines, COUT into a kit
+* buffer), in two frames of one transient:
+*   1  THH closes on an empty channel (no charge until then), then a ramp through the high
+*      threshold (thr_hi_empty_e)
+*   2  the sequence of an event: the event threshold (THL) is crossed by a slow ramp, then THL
+*      opens and THH closes with 360 e- on DET, and the ramp goes on through the high threshold
+*      (thr_lo_e, thr_hi_e)
+* Frame 2 against frame 1, in the same channel and so with the same mismatch, shows whether
+* the high threshold depends on what came before THH closed (thr_hi_hist_e).
+* The controls come from the bench, not from the live sequencer: a threshold needs a slow ramp
+* of several microseconds after the auto-zero, and the clock and co-simulation of the live
+* sequencer make a channel transient about three times slower. The bench keeps the sequencer's
+* cycle table and its 100 ns grid (rtl/lc_seq.sv); edge n of frame 1 at 0.2 us + n x 100 ns,
+* of frame 2 at 11.1 us + n x 100 ns (times in us):
+*   frame 1  0 RST, GSW, THR closed (power-up, uic) | edge 5, 0.7 RST opens | 10..15, 1.2..1.7
+*            SRL | 16, 1.8 GSW opens (high gain) | 21, 2.3 AZ closes | 31..36, 3.3..3.8 SRH
+*            (inside AZ) | 37, 3.9 AZ opens | 38, 4.0 THR opens | 39, 4.1 THL closes (armed)
+*            | 4.5 THL opens | 4.6 THH closes | 4.7 ramp | 11.0 THH opens
+*            | 11.1 RST, GSW, THR close (the sequencer's return to reset)
+*   frame 2  11.6 RST opens | 12.1..12.6 SRL | 12.7 GSW opens | 13.2 AZ closes | 14.2..14.7 SRH
+*            | 14.8 AZ opens | 14.9 THR opens | 15.0 THL closes | 15.1 ramp | 19.0 THL opens
+*            | 19.1 THH closes | 25.4 end
 * Each control: a 1.2 V PWL source with 1 ns edges through 1 kohm into a kit sg13g2_buf_1 on
-* VDDL (as the sequencer's output buffers), then into lc_front's level shifter.
-* SRL, SRH and SS stay open (the held levels do not enter the comparator's threshold).
-* Sequence (us):  0 RST, GSW, THR closed (power-up, uic) | 0.7 RST opens (low gain, OUT settles
-*   at V_LG0) | 1.2 GSW opens (high gain) | 1.7 AZ closes (THR selected) | 2.7 AZ opens
-*   | 2.8 THR opens | 2.9 THL closes | 3.0 ramp starts | 8.0 THL opens | 8.1 THH closes
-*   | 14.5 end
-* Ramp: current drawn out of DET into VDDA, as a charge event is, slow where a threshold can
-*   lie and fast between (charge at the end of each segment):
-*     3.0 ..  3.2 us   600 e-/us  96.13 pA    120 e-
-*     3.2 ..  8.0 us    50 e-/us   8.011 pA   360 e-   event threshold (THL)
-*     8.0 ..  9.2 us  1000 e-/us 160.2 pA    1560 e-
-*     9.2 .. 14.5 us   200 e-/us  32.04 pA   2620 e-   high threshold (THH)
-*   The comparator lags the ramp by about 100 ns, so a ramp reads a threshold high by the rate
-*   times 100 ns: 30 e- at 300 e-/us. At 50 e-/us the lag is about 5 e-: at tt this deck gives
-*   268 e- (signoff sim, schematic) where 5 ns charge steps held for 4 us (scratch copies of
-*   this deck, schematic) flag at 264 e- and not at 262 e-.
-*   The high threshold depends on the state of node a when THH closes: the plate's 2.2 V step
-*   drags SFO (lightly loaded: the hold switches are open) and node a below ground, and a's
-*   n+ junctions conduct (docs/notes/cmp-high-threshold-step.md). thr_hi_e is the figure for
-*   this sequence (event threshold crossed 1.9 us before THH closes, 360 e- at the switch).
+* VDDL (as the sequencer's output buffers), then into lc_front's level shifter. SS stays open
+* (the held levels do not enter the comparator's threshold).
+* Thresholds: VDDA - d (benches/thresholds.inc), each through 10 kohm with 50 fF of line, as the
+* column gives them.
+* Ramps: current drawn out of DET into VDDA, as a charge event is, slow where a threshold can
+*   lie and fast between, with a 0.5 us pause after each fast part so that the channel has
+*   settled when the slow part starts (charge at the end of each segment):
+*     frame 1   4.7 ..  6.0 us  1354 e-/us  216.9 pA  1760 e-
+*               6.0 ..  6.5 us     0                  1760 e-
+*               6.5 .. 11.0 us   200 e-/us  32.04 pA  2660 e-   high threshold (THH)
+*     frame 2  15.1 .. 15.3 us  1000 e-/us  160.2 pA   200 e-
+*              15.3 .. 15.8 us     0                   200 e-
+*              15.8 .. 19.0 us    50 e-/us   8.011 pA  360 e-   event threshold (THL)
+*              19.0 .. 20.4 us  1000 e-/us  160.2 pA  1760 e-
+*              20.4 .. 20.9 us     0                  1760 e-
+*              20.9 .. 25.4 us   200 e-/us  32.04 pA  2660 e-   high threshold (THH)
+*   The comparator lags a ramp by about 30 ns at 20 mV of overdrive (bench cmp_blk: delay_ns)
+*   and the channel by its own settling, so a ramp reads a threshold high by the rate times the
+*   lag: a few e- at 50 e-/us, more at 200 e-/us; both frames' high thresholds carry the same.
 * Prints (a failed measure stops the run with an error, so that no figure is printed):
-*   thr_lo_e   charge in electrons, integral of the ramp current from its start to COUT's rise
-*              through VDDL/2 with THL selected (the event threshold; target 274 e-)
-*   thr_lo_mv  rise of SFO at that instant against its level at the ramp's start
-*   thr_hi_e   charge at COUT's rise with THH selected (the high threshold; target 2192 e-)
-*   Each is printed only if COUT was low when its threshold plate was armed (no false flag).
+*   thr_lo_e        frame 2: charge in electrons, integral of the ramp current from its start
+*                   to COUT's rise through VDDL/2 with THL selected (event threshold; 274 e-)
+*   thr_lo_mv       frame 2: rise of SFO at that instant against its level at the ramp's start
+*   thr_hi_e        frame 2: charge at COUT's rise with THH selected (high threshold; 2192 e-)
+*   thr_hi_empty_e  frame 1: the same, THH closed on an empty channel
+*   thr_hi_hist_e   thr_hi_e - thr_hi_empty_e (history of the high threshold)
+*   thr_hi_mv       frame 2: rise of SFO at the high threshold against its level at the ramp's start
+*   sfo_min_v       frame 2: SFO's lowest level in the 200 ns after THH closes (the plate step)
+*   out_hg0_v       frame 2: OUT at the ramp's start (the high-gain reset level, V_HG0)
+*   a_min_v         the lowest level of the comparator's node a from the first arming on
+*   Each threshold is printed only if COUT was low when its plate was armed (no false flag);
+*   in frame 1 COUT must also stay low over the empty wait with THL selected.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/lc_front.spice
 .include $ROOT/benches/column.inc
 .include $ROOT/benches/thresholds.inc
 
+* the channel on its bench: its own kit buffers between the bench's 1.2 V controls (each
+* through 1 kohm) and lc_front's level shifters
+.subckt thr_chan VDDA VDDL VSS DET VTHR VTHL VTHH RSTS GSWS SRLS SRHS SSS AZS THRS THLS THHS COUT
+rrst RSTS rsta 1k
+xbrst rst rsta VDDL VSS sg13g2_buf_1
+rgsw GSWS gswa 1k
+xbgsw gsw gswa VDDL VSS sg13g2_buf_1
+rsrl SRLS srla 1k
+xbsrl srl srla VDDL VSS sg13g2_buf_1
+rsrh SRHS srha 1k
+xbsrh srh srha VDDL VSS sg13g2_buf_1
+rss SSS ssa 1k
+xbss ss ssa VDDL VSS sg13g2_buf_1
+raz AZS aza 1k
+xbaz az aza VDDL VSS sg13g2_buf_1
+rthr THRS thra 1k
+xbthr thr thra VDDL VSS sg13g2_buf_1
+rthl THLS thla 1k
+xbthl thl thla VDDL VSS sg13g2_buf_1
+rthh THHS thha 1k
+xbthh thh thha VDDL VSS sg13g2_buf_1
+* detector model: 4 fF to VDDA (the detector returns to the analog supply)
+cdet DET VDDA 4f
+* bias current: the column source, 1 uA into the pin (benches/column.inc)
+xcol VDDA VSS iref col_iref
+xch VDDA VDDL VSS DET iref VTHR VTHL VTHH rst gsw srl srh ss az thr thl thh COUT hrl hrh hs
++ lc_front
+* readout lines of the held levels: 5 fF of wire each
+xwhrl hrl VSS cparasitic c=5f
+xwhrh hrh VSS cparasitic c=5f
+xwhs hs VSS cparasitic c=5f
+* COUT into a kit buffer input (the sequencer's first gate) plus wire
+xbco cbuf COUT VDDL VSS sg13g2_buf_1
+xcwc COUT VSS cparasitic c=3f
+.ends thr_chan
+
 vvdda vdda 0 {vdd}
 vvddl vddl 0 {vddl}
-* detector model: 4 fF to VDDA (the detector returns to the analog supply)
-cdet det vdda 4f
-* bias current: the column source, 1 uA into the pin (benches/column.inc)
-xcol vdda 0 iref col_iref
-* thresholds through 10 kohm with 50 fF of line each
-vtr tr0 0 {vthr}
+* thresholds: VDDA - d through 10 kohm with 50 fF of line each
+vtr vdda tr0 {d_r}
 rtr tr0 vthr 10k
 ctr vthr 0 50f
-vtl tl0 0 {vthl}
+vtl vdda tl0 {d_l}
 rtl tl0 vthl 10k
 ctl vthl 0 50f
-vth th0 0 {vthh}
+vth vdda th0 {d_h}
 rth th0 vthh 10k
 cth vthh 0 50f
 
-* controls: 1.2 V PWL, 1 ns edges, 1 kohm, kit buffer on VDDL, into lc_front's shifters
-vrsts rsts 0 pwl(0 {vddl} 0.7u {vddl} 0.701u 0)
-rrsts rsts rsta 1k
-xbrst rst rsta vddl 0 sg13g2_buf_1
-vgsws gsws 0 pwl(0 {vddl} 1.2u {vddl} 1.201u 0)
-rgsws gsws gswa 1k
-xbgsw gsw gswa vddl 0 sg13g2_buf_1
-vazs azs 0 pwl(0 0 1.7u 0 1.701u {vddl} 2.7u {vddl} 2.701u 0)
-razs azs aza 1k
-xbaz az aza vddl 0 sg13g2_buf_1
-vthrs thrs 0 pwl(0 {vddl} 2.8u {vddl} 2.801u 0)
-rthrs thrs thra 1k
-xbthr thr thra vddl 0 sg13g2_buf_1
-vthls thls 0 pwl(0 0 2.9u 0 2.901u {vddl} 8.0u {vddl} 8.001u 0)
-rthls thls thla 1k
-xbthl thl thla vddl 0 sg13g2_buf_1
-vthhs thhs 0 pwl(0 0 8.1u 0 8.101u {vddl})
-rthhs thhs thha 1k
-xbthh thh thha vddl 0 sg13g2_buf_1
-* sampling controls held open
-vsrls srls 0 0
-rsrls srls srla 1k
-xbsrl srl srla vddl 0 sg13g2_buf_1
-vsrhs srhs 0 0
-rsrhs srhs srha 1k
-xbsrh srh srha vddl 0 sg13g2_buf_1
+* controls: 1.2 V PWL, 1 ns edges (1 = switch closed)
+.param hi={vddl}
+vrsts rsts 0 pwl(0 {hi} 0.7u {hi} 0.701u 0 11.1u 0 11.101u {hi} 11.6u {hi} 11.601u 0)
+vgsws gsws 0 pwl(0 {hi} 1.8u {hi} 1.801u 0 11.1u 0 11.101u {hi} 12.7u {hi} 12.701u 0)
+vsrls srls 0 pwl(0 0 1.2u 0 1.201u {hi} 1.7u {hi} 1.701u 0 12.1u 0 12.101u {hi} 12.6u {hi}
++ 12.601u 0)
+vsrhs srhs 0 pwl(0 0 3.3u 0 3.301u {hi} 3.8u {hi} 3.801u 0 14.2u 0 14.201u {hi} 14.7u {hi}
++ 14.701u 0)
+vazs azs 0 pwl(0 0 2.3u 0 2.301u {hi} 3.9u {hi} 3.901u 0 13.2u 0 13.201u {hi} 14.8u {hi}
++ 14.801u 0)
+vthrs thrs 0 pwl(0 {hi} 4.0u {hi} 4.001u 0 11.1u 0 11.101u {hi} 14.9u {hi} 14.901u 0)
+vthls thls 0 pwl(0 0 4.1u 0 4.101u {hi} 4.5u {hi} 4.501u 0 15.0u 0 15.001u {hi} 19.0u {hi}
++ 19.001u 0)
+vthhs thhs 0 pwl(0 0 4.6u 0 4.601u {hi} 11.0u {hi} 11.001u 0 19.1u 0 19.101u {hi})
 vsss sss 0 0
-rsss sss ssa 1k
-xbss ss ssa vddl 0 sg13g2_buf_1
 
-xch vdda vddl 0 det iref vthr vthl vthh rst gsw srl srh ss az thr thl thh cout hrl hrh hs
-+ lc_front
-* readout lines of the held levels: 5 fF of wire each
-xwhrl hrl 0 cparasitic c=5f
-xwhrh hrh 0 cparasitic c=5f
-xwhs hs 0 cparasitic c=5f
-* COUT into a kit buffer input (the sequencer's first gate) plus wire
-xbco cbuf cout vddl 0 sg13g2_buf_1
-xcwc cout 0 cparasitic c=3f
+xa vdda vddl 0 det vthr vthl vthh rsts gsws srls srhs sss azs thrs thls thhs cout thr_chan
 
-* the charge ramp (1 ns edges)
-idet det vdda pwl(0 0 3.0u 0 3.001u 96.13p 3.2u 96.13p 3.201u 8.011p 8.0u 8.011p 8.001u 160.2p
-+ 9.2u 160.2p 9.201u 32.04p 14.5u 32.04p)
+* the charge ramps (1 ns edges)
+idet det vdda pwl(0 0 4.7u 0 4.701u 216.9p 6.0u 216.9p 6.001u 0 6.5u 0 6.501u 32.04p 11.0u 32.04p
++ 11.001u 0 15.1u 0 15.101u 160.2p 15.3u 160.2p 15.301u 0 15.8u 0 15.801u 8.011p 19.0u 8.011p
++ 19.001u 160.2p 20.4u 160.2p 20.401u 0 20.9u 0 20.901u 32.04p 25.4u 32.04p)
 
 .control
 set num_threads=1
-save v(cout) v(xch.sfo) v(vddl) @idet[current] i(v.xcol.vmiref)
+save v(cout) v(xa.xch.sfo) v(xa.xch.out) v(xa.xch.xcmp.a) v(vddl) @idet[current]
++ i(v.xa.xcol.vmiref)
 * uic: from power-up with RST and GSW closed (docs/notes/op-with-open-switches.md)
-tran 1n 14.5u 0 10n uic
+tran 1n 25.4u 0 10n uic
 let vl = v(vddl)[0]
-meas tran iref_a avg i(v.xcol.vmiref) from=2u to=4u
+meas tran iref_a avg i(v.xa.xcol.vmiref) from=2u to=4u
 let iref_ua = 1e6*iref_a
 print iref_ua
-* COUT low once each plate is armed: its highest level from 50 ns after the plate closes
-* to the ramp's start (THL) and for 250 ns (THH). While the plate floats between THR and THL,
-* THR's opening charge lifts it by about 14 mV and COUT is high for about 70 ns (tt); the
-* sequencer does not judge COUT there (its blanking after arming), nor does this check.
-meas tran clo max v(cout) from=2.95u to=3.0u
-meas tran chi max v(cout) from=8.15u to=8.4u
-meas tran sf0 find v(xch.sfo) at=3.0u
-meas tran tlo when v(cout)=vl/2 rise=1 td=3.0u
-meas tran thi when v(cout)=vl/2 rise=1 td=8.15u
-meas tran sflo find v(xch.sfo) at=tlo
-meas tran qlo integ @idet[current] from=2.99u to=$&tlo
-meas tran qhi integ @idet[current] from=2.99u to=$&thi
+* COUT low once each plate is armed: its highest level from 50 ns after the plate closes to
+* the ramp's start (THL, frame 2), over the empty wait (THL, frame 1) and for 250 ns (THH)
+meas tran clob max v(cout) from=4.15u to=4.5u
+meas tran chib max v(cout) from=4.65u to=4.9u
+meas tran clo max v(cout) from=15.05u to=15.1u
+meas tran chi max v(cout) from=19.15u to=19.4u
+meas tran thib when v(cout)=vl/2 rise=1 td=4.65u
+meas tran qhib integ @idet[current] from=4.69u to=$&thib
+meas tran sf0 find v(xa.xch.sfo) at=15.1u
+meas tran tlo when v(cout)=vl/2 rise=1 td=15.1u
+meas tran thi when v(cout)=vl/2 rise=1 td=19.15u
+meas tran sflo find v(xa.xch.sfo) at=tlo
+meas tran qlo integ @idet[current] from=15.09u to=$&tlo
+meas tran qhi integ @idet[current] from=15.09u to=$&thi
+meas tran sfmin min v(xa.xch.sfo) from=19.1u to=19.3u
+meas tran vhg0 find v(xa.xch.out) at=15.1u
+meas tran amin min v(xa.xch.xcmp.a) from=4.1u to=25.4u
+let sfo_min_v = sfmin
+let a_min_v = amin
+let out_hg0_v = vhg0
+print sfo_min_v a_min_v out_hg0_v
 if clo lt vl/2
   let thr_lo_e = qlo/1.602177e-19
   let thr_lo_mv = 1000*(sflo - sf0)
@@ -126,7 +170,17 @@ if clo lt vl/2
 end
 if chi lt vl/2
   let thr_hi_e = qhi/1.602177e-19
-  print thr_hi_e
+  meas tran sfhi find v(xa.xch.sfo) at=thi
+  let thr_hi_mv = 1000*(sfhi - sf0)
+  print thr_hi_e thr_hi_mv
+end
+if clob lt vl/2 & chib lt vl/2
+  let thr_hi_empty_e = qhib/1.602177e-19
+  print thr_hi_empty_e
+end
+if clo lt vl/2 & chi lt vl/2 & clob lt vl/2 & chib lt vl/2
+  let thr_hi_hist_e = thr_hi_e - thr_hi_empty_e
+  print thr_hi_hist_e
 end
 .endc
 .end

@@ -23,7 +23,7 @@ vvddl vddl 0 {vddl}
 cdet det vdda 4f
 * bias current of the column
 xcol vdda 0 iref col_iref
-xbias vdda 0 iref rst_h vbn vbns vcn vcp vbp vbc lc_bias
+xbias vdda 0 iref rst_h vbn vbns vcn vcp vbp lc_bias
 * controls: 1.2 V sources, 1 ns edges, 1 kohm, into the level shifters
 vcrst rst_s 0 pwl(0 {vddl} 0.7u {vddl} 0.701u 0)
 vcgsw gsw_s 0 pwl(0 {vddl} 1.8u {vddl} 1.801u 0)

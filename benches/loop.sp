@@ -60,7 +60,7 @@ vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
 * bias current and the detector
 xcol vdda 0 iref col_iref
-xbias vdda 0 iref rst_h vbn vbns vcn vcp vbp vbc lc_bias
+xbias vdda 0 iref rst_h vbn vbns vcn vcp vbp lc_bias
 cdet det vdda 4f
 * thresholds VDDA - d (benches/thresholds.inc) through 10 kohm, 50 fF of line each
 vtr vdda tr0 {d_r}
@@ -118,9 +118,9 @@ xmetal vdda 0 det oy sfo rst_b gsw_h vbns vcn x d1 n1 lc_core_metal
 xsh vdda 0 sfo srl_h srl_b srh_h srh_b ss_h ss_b hrl hrh hs lc_sh
 * the comparator, from its sub-blocks as inside lc_cmp
 xcin vdda 0 sfo a vthr vthl vthh thr_h thr_b thl_h thl_b thh_h thh_b lc_cmp_in
-xcamp vdda 0 a o1 vbc lc_cmp_amp
+xcamp vdda 0 a o1 vbn lc_cmp_amp
 xcaz vdda 0 a o1 az_h az_b lc_cmp_az
-xcout vdda vddl 0 o1 vbc cout lc_cmp_out
+xcout vdda vddl 0 o1 vbn cout lc_cmp_out
 * pins, bench only (see the header): a at the auto-zero level, the hold plates at SFO
 lpa o1 a 1e9
 lpl hrl sfo 1e9
@@ -138,7 +138,6 @@ xcwvbn vbn 0 cparasitic c=2f
 xcwvcn vcn 0 cparasitic c=2f
 xcwvcp vcp 0 cparasitic c=2f
 xcwvbp vbp 0 cparasitic c=2f
-xcwvbc vbc 0 cparasitic c=2f
 xcwrsth rst_h 0 cparasitic c=1.5f
 xcwvbns vbns 0 cparasitic c=2f
 xcwrstb rst_b 0 cparasitic c=1.5f

@@ -176,7 +176,7 @@ let sw_noise_min = vecmin(onoise_n.xch.xsh.xss.xmn.nsg13_hv_nmos)
 let sw_noise_min = min(sw_noise_min, vecmin(onoise_n.xch.xsh.xss.xmp.nsg13_hv_pmos))
 let sw_noise_min = min(sw_noise_min, vecmin(onoise_n.xch.xcmp.xin.xmtln.nsg13_hv_nmos))
 let sw_noise_min = min(sw_noise_min, vecmin(onoise_n.xch.xcmp.xin.xmtlp.nsg13_hv_pmos))
-let sw_noise_min = min(sw_noise_min, vecmin(onoise_n.xch.xcmp.xaz.xmazd.nsg13_hv_nmos))
+let sw_noise_min = min(sw_noise_min, vecmin(onoise_n.xch.xcmp.xaz.xmazd.nsg13_hv_pmos))
 let s_min = vecmin(onoise_spectrum)
 print sw_noise_min
 set pass = 0

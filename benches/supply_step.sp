@@ -29,14 +29,17 @@ supply_step: move of the CDS output for +10 mV and -10 mV steps of VDDA during i
 
 
 vvddl vddl 0 {vddl}
-* thresholds, shared by the six channels (one source each through 10 kohm, as the column)
-vtr tr0 0 {vthr}
+* thresholds, shared by the six channels (one source each through 10 kohm, as the column):
+* VDDA - d (benches/thresholds.inc) from the unstepped VDDA of the z channels; the fixed modes
+* sample whatever COUT does, so a threshold that does not follow a p or m channel's step does
+* not enter the figure
+vtr vdhz tr0 {d_r}
 rtr tr0 vthr 10k
 ctr vthr 0 50f
-vtl tl0 0 {vthl}
+vtl vdhz tl0 {d_l}
 rtl tl0 vthl 10k
 ctl vthl 0 50f
-vth th0 0 {vthh}
+vth vdhz th0 {d_h}
 rth th0 vthh 10k
 cth vthh 0 50f
 * clock and reset through 1 kohm; rd stays low (the hold keeps the samples)

@@ -1,10 +1,19 @@
-* Bench thresholds of the comparator lc_cmp: the voltages of the threshold mux inputs.
-* The comparator flips when SFO has risen by k * (VTHR - VTHx); k = Cth/Cc = 1/4 by the unit
-* capacitors, and k measured by benches/cmp_blk.sp at tt: 0.265 at the event threshold (66.9 mV
-* for 252 mV) and 0.254 at the high threshold (511 mV for 2.016 V), schematic.
-* The channel's high-gain SFO gain is about 0.285 mV/e- (core transient at tt, schematic):
-*   event threshold  274 e-  -> 78 mV at SFO  -> VTHR - VTHL = 78 / 0.265  = 0.294 V
-*   high threshold  2192 e-  -> 625 mV at SFO -> VTHR - VTHH = 625 / 0.254 = 2.46 V
-* VTHR = 2.7 V stays 0.27 V under the lowest VDDA (2.97 V), and VTHH = 0.24 V lies where the
-* mux's NMOS conducts fully, so each level passes a transmission gate at every corner.
-.param vthr=2.7 vthl=2.406 vthh=0.24
+* Bench thresholds of the comparator lc_cmp: the offsets of the threshold mux inputs below VDDA.
+* The column gives each threshold as VDDA minus an offset, VTHx = VDDA - d_x, so that the
+* thresholds move with VDDA as the comparator's stage 1 (source on VDDA) and the signal do. In
+* the benches each threshold source returns to the bench's VDDA node:
+*     vtr vdda tr0 {d_r}   then 10 kohm and 50 fF of line to the channel's VTHR (VTHL, VTHH alike)
+* The comparator flips when SFO has risen by k * (VTHR - VTHx) = k * (d_x - d_r), k = Cth/Cc =
+* 1/4 by the unit capacitors, plus the part of the auto-zero switch's charge that is left on its
+* node a (a few mV at a, on the no-flag side), which the offsets below include.
+* Targets in high-gain electrons: event threshold 274 e-, high threshold 2192 e- (8 keV at
+* 3.65 eV/e-); set at tt by benches/cmp_thr.sp (thr_lo_e, thr_hi_e) on the channel as the
+* configuration simulates it, with the drawn core extracted (build/gds/lc_core.gds of
+* 2026-12-23). Each offset moves its threshold at SFO by about k = 0.25 mV per mV; in electrons
+* divide by the high gain at SFO (about 0.26 mV/e- on the drawn core at tt, 0.29 on the
+* schematic core), so the offsets must be set again whenever the core's gain moves.
+* d_r = 0.3 V keeps VTHR where the mux's PMOS conducts it; VTHH = VDDA - d_h is then 0.47 V at
+* the lowest VDDA (2.97 V) and 1.13 V at the highest (3.63 V), where the mux's NMOS conducts it.
+* The thresholds are fixed in volts: in electrons they follow the channel's high gain, which
+* spreads about +-10 % over the corners (benches/cmp_thr.sp prints both at every corner).
+.param d_r=0.3 d_l=0.542 d_h=2.503

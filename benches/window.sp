@@ -43,8 +43,8 @@ cth vthh 0 50f
 vrst rst_s 0 pwl(0 {hi} 0.5u {hi} 0.501u 0 5.8u 0 5.801u {hi} 6.3u {hi} 6.301u 0)
 vgsw gsw_s 0 pwl(0 {hi} 1.6u {hi} 1.601u 0 5.8u 0 5.801u {hi} 7.4u {hi} 7.401u 0)
 vsrl srl_s 0 pwl(0 0 1.0u 0 1.001u {hi} 1.5u {hi} 1.501u 0 6.8u 0 6.801u {hi} 7.3u {hi} 7.301u 0)
-vsrh srh_s 0 pwl(0 0 2.1u 0 2.101u {hi} 2.6u {hi} 2.601u 0 7.9u 0 7.901u {hi} 8.4u {hi} 8.401u 0)
-vaz az_s 0 pwl(0 0 2.7u 0 2.701u {hi} 3.7u {hi} 3.701u 0 8.5u 0 8.501u {hi} 9.5u {hi} 9.501u 0)
+vsrh srh_s 0 pwl(0 0 3.1u 0 3.101u {hi} 3.6u {hi} 3.601u 0 8.9u 0 8.901u {hi} 9.4u {hi} 9.401u 0)
+vaz az_s 0 pwl(0 0 2.1u 0 2.101u {hi} 3.7u {hi} 3.701u 0 7.9u 0 7.901u {hi} 9.5u {hi} 9.501u 0)
 vthr thr_s 0 pwl(0 {hi} 3.8u {hi} 3.801u 0 5.8u 0 5.801u {hi} 9.6u {hi} 9.601u 0)
 * event at 999.7 us: first sampling edge e at 999.75 us; THL off at e+7, THH on at e+8
 vthl thl_s 0 pwl(0 0 3.9u 0 3.901u {hi} 5.7u {hi} 5.701u 0 9.7u 0 9.701u {hi} 1000.45u {hi} 1000.451u 0)

@@ -35,13 +35,18 @@ def _farad(text, where):
     return value
 
 
-def read_extracted(path):
-    """{frozenset({a, b}): F}: the sum of every capacitor element (C...) between two nets."""
+def read_extracted(path, subckt=None):
+    """{frozenset({a, b}): F}: the sum of every capacitor element (C...) between two nets, in the
+    whole file or, with subckt, in that subcircuit only (which must be there)."""
     pairs = defaultdict(float)
-    seen = 0
+    seen, inside, found = 0, subckt is None, subckt is None
     for n, line in enumerate(_text(path).splitlines(), 1):
         t = line.split()
-        if not t or not t[0][0] in "cC":
+        if subckt is not None and t and t[0].lower() in (".subckt", ".ends"):
+            inside = t[0].lower() == ".subckt" and len(t) > 1 and t[1] == subckt
+            found = found or inside
+            continue
+        if not inside or not t or not t[0][0] in "cC":
             continue
         if len(t) < 4:
             raise InputError(f"{path}:{n}: a capacitor line without two nets and a value")
@@ -49,8 +54,10 @@ def read_extracted(path):
             continue
         pairs[frozenset((t[1], t[2]))] += _farad(t[3], f"{path}:{n}")
         seen += 1
+    if not found:
+        raise InputError(f"{path}: no subcircuit {subckt}")
     if not seen:
-        raise InputError(f"{path}: no capacitor lines: not an extracted netlist")
+        raise InputError(f"{path}: no capacitor lines{' in ' + subckt if subckt else ''}: not an extracted netlist")
     return dict(pairs)
 
 

@@ -55,10 +55,11 @@
 *   VBN: gate voltage of a diode-connected unit NMOS (w=1u l=4u, 1 uA) at VSS.
 *   VTHR VTHL VTHH: VDDA - d_r, VDDA - d_l, VDDA - d_h from the column (benches/thresholds.inc).
 *
-* Figures of the last runs, tt / slow_cold / fast_hot, 2026-12-23. lc_cmp is schematic in every
-* run; cmp_thr, supply_evt and accept ran by `signoff sim` on the channel as configured (the
-* drawn lc_core extracted, the rest schematic); cmp_az by `signoff sim`; cmp_blk and the dc sweep
-* by plain ngspice (the kit's .spiceinit), not in the configuration.
+* Figures of the last runs, tt / slow_cold / fast_hot, 2026-12-23 (project at d6e8de0 with this
+* block's benches). lc_cmp is schematic in every run. cmp_thr, supply_evt and accept ran by
+* `signoff sim` on the channel as configured (the drawn lc_core extracted, the rest schematic);
+* cmp_az by `signoff sim`; cmp_blk and the dc sweep by plain ngspice (the kit's .spiceinit),
+* as they are not in the configuration.
 *   current        cmp_ua           1.54 / 1.51 / 1.59 uA  (cmp_blk; stage 2 at rest ~0.5 uA)
 *   stage 1 gain   t0_db            49.6 / 50.6 / 47.1 dB  (cmp_az, loop gain at 10 Hz in AZ)
 *                  peak, dc sweep   50.9 / 50.8 / 51.2 dB  (scratch)
@@ -66,18 +67,18 @@
 *   AZ loop        pm_deg           91.0 / 90.9 / 91.2 deg, ugf_mhz 23.0 / 24.3 / 23.6 (cmp_az)
 *   node a in AZ   a_below_vdda     0.80 / 0.91 / 0.72 V under VDDA (cmp_az)
 *   AZ residual    inj_mv           -3.2 / -1.2 / -2.3 mV at a, no-flag side (cmp_blk)
-*   thresholds     thr_lo_mv        73.1 / 67.9 / 70.9 mV at SFO  (cmp_blk, d_l - d_r = 0.241 V)
-*                  thr_hi_mv        565 / 560 / 563 mV at SFO     (cmp_blk, d_h - d_r = 2.197 V)
-*                  thr_lo_e         272 / 254 / 261 e-   (cmp_thr; 20 mismatch samples at tt:
-*                  thr_hi_e         2173 / 2154 / 2161 e- sigma 2.3 and 9.0 e-)
-*   history        thr_hi_hist_e    +0.6 / +0.0 / +0.6 e- (cmp_thr: THH after the event threshold
+*   thresholds     thr_lo_mv        73.3 / 68.3 / 70.9 mV at SFO  (cmp_blk, d_l - d_r = 0.242 V)
+*                  thr_hi_mv        567 / 562 / 564 mV at SFO     (cmp_blk, d_h - d_r = 2.203 V)
+*                  thr_lo_e         272 / 254 / 262 e-   (cmp_thr; 20 mismatch samples at tt:
+*                  thr_hi_e         2177 / 2159 / 2165 e- sigma 2.7 and 10.4 e-)
+*   history        thr_hi_hist_e    -0.1 / -0.1 / +0.6 e- (cmp_thr: THH after the event threshold
 *                                   against THH on an empty channel)
 *   supply         false_flags      0 / 0 / 0 (supply_evt: +10 mV, -10 mV, +100 mV ramp)
-*                  thr_shift_e      20.7 / 20.7 / 20.8 e- per 10 mV (supply_evt; limit 20: missed
-*                                   by the channel, whose SFO moves 1.6 x a VDDA step on the drawn
-*                                   core; 1.3 / 1.4 / 1.1 e- with the schematic core, scratch)
-*   delay          delay_ns         27.6 / 27.1 / 26.7 ns at 20 mV overdrive (cmp_blk)
-*   main function  accept misses 0 / 0 / 0, worst_err_pct 0.04 / 0.18 / 0.07 % (accept)
+*                  thr_shift_e      10.9 / 12.0 / 12.0 e- per 10 mV (supply_evt, limit 20); of it
+*                                   about -4 e- is this block (a's wire to VSS), the rest SFO's
+*                                   own move, 1.39 x a VDDA step at tt
+*   delay          delay_ns         27.5 / 27.0 / 26.7 ns at 20 mV overdrive (cmp_blk)
+*   main function  accept misses 0 / 0 / 0, worst_err_pct 0.05 / 0.16 / 0.08 % (accept)
 
 * ---------------------------------------------------------------------------------------
 * Input network: Cc, Cth and the threshold mux onto the plate p. Node a = gain-stage input.

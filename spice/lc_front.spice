@@ -4,7 +4,7 @@
 * the comparator's COUT stage). Static current from VDDA about 18 uA: CSA 10, follower 2,
 * comparator 2, bias 5 (bench power: analog_uw).
 * One of each block and nine level shifters, one for each sequencer control:
-*   lc_bias  IREF (1 uA into the pin) -> VBN VBNS (sampled in reset) VCN VCP VBP VBC
+*   lc_bias  IREF (1 uA into the pin) -> VBN VBNS (sampled in reset) VCN VCP VBP
 *   lc_core  CSA, feedback network, follower: DET -> OUT -> SFO
 *   lc_sh    three hold capacitors HRL HRH HS on VDDA, sampled from SFO
 *   lc_cmp   two-threshold chopper comparator on SFO -> COUT (1.2 V, high = threshold crossed)
@@ -25,7 +25,7 @@
 .include lc_ls.spice
 .subckt lc_front VDDA VDDL VSS DET IREF VTHR VTHL VTHH RST GSW SRL SRH SS AZ THR THL THH COUT
 + HRL HRH HS
-xbias VDDA VSS IREF rst_h vbn vbns vcn vcp vbp vbc lc_bias
+xbias VDDA VSS IREF rst_h vbn vbns vcn vcp vbp lc_bias
 xcore VDDA VSS DET out sfo rst_b gsw_h gsw_b vbns vcn vcp vbp lc_core
 xsh VDDA VSS sfo srl_h srl_b srh_h srh_b ss_h ss_b HRL HRH HS lc_sh
 xcmp VDDA VDDL VSS sfo VTHR VTHL VTHH az_h az_b thr_h thr_b thl_h thl_b thh_h thh_b vbn COUT
@@ -51,7 +51,6 @@ xcwvbns vbns VSS cparasitic c=2f
 xcwvcn vcn VSS cparasitic c=2f
 xcwvcp vcp VSS cparasitic c=2f
 xcwvbp vbp VSS cparasitic c=2f
-xcwvbc vbc VSS cparasitic c=2f
 * control lines from the shifters to their switches, about 20 um each
 xcwrstb rst_b VSS cparasitic c=1.5f
 xcwgswh gsw_h VSS cparasitic c=1.5f

@@ -50,3 +50,10 @@ def test_garbled_or_missing_input_fails(est, ext):
     with pytest.raises(InputError):
         compare(read_estimates(CASES / est), read_extracted(CASES / ext))
     assert main(["metal", str(CASES / est), str(CASES / ext)]) == 1
+
+
+def test_one_subcircuit_only():
+    ext = read_extracted(CASES / "extracted_two_cells.spice", subckt="lc_core")
+    assert ext == {frozenset(("DET", "VSS")): pytest.approx(1.0e-16)}
+    with pytest.raises(InputError):
+        read_extracted(CASES / "extracted_two_cells.spice", subckt="lc_none")

@@ -127,3 +127,26 @@ def test_lg_post_bad_input_fails(tmp_path, case, message):
     done, figures = post("lg_lin_post.py", lg_folder(tmp_path, case))
     assert done.returncode != 0 and message in done.stderr
     assert not figures
+
+
+# benches/supply_step_post.py: DET's and x's capacitance to VSS from the run's netlist
+def test_supply_post_extracted():
+    done, fig = post("supply_step_post.py", CASES / "supply_post" / "extracted")
+    assert done.returncode == 0, done.stderr
+    assert fig["det_vss_ff"] == pytest.approx(0.1, rel=1e-3)
+    assert fig["x_vss_ff"] == pytest.approx(0.9, rel=1e-3)
+    assert fig["metal_extracted"] == 1
+
+
+def test_supply_post_schematic_estimates():
+    done, fig = post("supply_step_post.py", CASES / "supply_post" / "schematic")
+    assert done.returncode == 0, done.stderr
+    assert fig["det_vss_ff"] == pytest.approx(0.3, rel=1e-3)
+    assert fig["x_vss_ff"] == pytest.approx(0.05, rel=1e-3)
+    assert fig["metal_extracted"] == 0
+
+
+@pytest.mark.parametrize("case", ["neither", "no_such_folder", None])
+def test_supply_post_fails_without_a_netlist(case):
+    done, fig = post("supply_step_post.py", None if case is None else CASES / "supply_post" / case)
+    assert done.returncode != 0 and not fig
