@@ -2,10 +2,12 @@
 * cells (build/lc_seq_syn.spice, `make rtl`: rtl/synth.tcl, rtl/json2spice.py) with the
 * same ports, parameters and input/output buffers as lc_seq_live.
 *
-* Performance note: 1.2 V logic supply VDDL; 272 kit cells of which 35 flip-flops
-* (build/lc_seq_syn.stat); VDDL power 14.5 uW over one event cycle at tt in the channel
-* (benches/power.sp, logic_uw); the sequence itself from benches/seq_smoke_gates.sp
-* (seq_errors), which stops on a collapsed time step (docs/notes/power-bench.md).
+* Performance note: 1.2 V logic supply VDDL; 284 kit cells of which 35 flip-flops
+* (build/lc_seq_syn.stat); VDDL power over one event cycle at tt in the channel from
+* benches/power.sp (logic_uw); the sequence itself from benches/seq_smoke_gates.sp (seq_errors).
+* Benches that drive CLK, RSTN, RD or COUT from a source ramp through a resistor put breakpoints
+* along the ramp (collinear PWL vertices): a time step across the switching of the input buffer
+* at mid-edge could end in "Timestep too small" (docs/notes/power-bench.md).
 *
 * Parameters: mode (0 event, 1 fixed high gain, 2 fixed low gain, 3 as 1) and win
 * (0..16383 cycles; 0 wraps round to 16384), tied by kit tie cells chosen here.

@@ -1,7 +1,7 @@
 power: average power of one channel from all its supplies over a whole event cycle
 * The channel (spice/lc_front.spice) with its sequencer as the synthesised kit-cell netlist at
 * transistor level (benches/lc_seq_gates.spice, built by `make rtl`), event mode, window 8
-* cycles, one 5.9 keV event (1617 e-) 4.23 us after the release of rst_n, rd held high so that
+* cycles, one 5.9 keV event (1617 e-) 4.03 us after the release of rst_n, rd held high so that
 * the hold ends one cycle after valid and the next RESET follows (rtl/lc_seq.sv: r = e+26,
 * RESET again at e+29). The cycle is averaged from the release of rst_n (edge 0, 200.5 ns)
 * to the rise of RST that starts the next cycle.
@@ -34,27 +34,34 @@ vvddls vddls 0 {vddl}
 cdet det vdda 4f
 vvddcol vddcol 0 {vdd}
 xcol vddcol 0 iref col_iref
-* thresholds through 10 kohm, 50 fF of line
-vtr tr0 0 {vthr}
+* thresholds from the column, VDDA - d (benches/thresholds.inc) on the column's supply, through
+* 10 kohm, 50 fF of line
+vtr vddcol tr0 {d_r}
 rtr tr0 vthr 10k
 ctr vthr 0 50f
-vtl tl0 0 {vthl}
+vtl vddcol tl0 {d_l}
 rtl tl0 vthl 10k
 ctl vthl 0 50f
-vth th0 0 {vthh}
+vth vddcol th0 {d_h}
 rth th0 vthh 10k
 cth vthh 0 50f
-* clock 10 MHz, 0.2 ns edges, reset released at 200 ns, rd high from 300 ns, each through 1 kohm
-* (with 1 ns clock edges every integration method tried stopped on a collapsed step at some
-* clock edge; with 0.2 ns edges gear runs through: docs/notes/power-bench.md)
-vclk clk_s 0 pulse(0 {vddl} 50n 0.2n 0.2n 49.8n 100n)
+* clock 10 MHz, 1 ns edges, reset released at 200 ns, rd high from 300 ns, each through 1 kohm.
+* Each 1 ns edge is written as four equal, collinear PWL segments: the same straight ramp, but
+* ngspice puts a breakpoint at every vertex and, after each, restarts at first order with a
+* step of at most a tenth of the segment. Without them the step grows along the ramp to 0.4 ns
+* and one step spans the whole switching of the input buffer at mid-edge; Newton on that step
+* can run off to kV and NaN, and ngspice retries every smaller step from that NaN (the kit's
+* PSP MOS is an OSDI device, which starts each step from the last iterate rather than from a
+* prediction), down to the minimum step: "Timestep too small" at a clock edge
+* (docs/notes/power-bench.md).
+vclk clk_s 0 pwl(0 0 50n 0 50.25n {0.25*vddl} 50.5n {0.5*vddl} 50.75n {0.75*vddl} 51n {vddl}
++ 100n {vddl} 100.25n {0.75*vddl} 100.5n {0.5*vddl} 100.75n {0.25*vddl} 101n 0 150n 0) r=50n
 rclk clk_s clk 1k
-vrstn rstn_s 0 pwl(0 0 200n 0 201n {vddl})
+vrstn rstn_s 0 pwl(0 0 200n 0 200.25n {0.25*vddl} 200.5n {0.5*vddl} 200.75n {0.75*vddl} 201n {vddl})
 rrstn rstn_s rstn 1k
-vrd rd_s 0 pwl(0 0 300n 0 301n {vddl})
+vrd rd_s 0 pwl(0 0 300n 0 300.25n {0.25*vddl} 300.5n {0.5*vddl} 300.75n {0.75*vddl} 301n {vddl})
 rrd rd_s rd 1k
-* the clock, reset and rd lines across the pixel to the logic (estimates, as the outputs' 5 fF);
-* without them the clock input node was 1 kohm into a bare gate, and the step collapsed there
+* the clock, reset and rd lines across the pixel to the logic (estimates, as the outputs' 5 fF)
 xwclk clk 0 cparasitic c=10f
 xwrstn rstn 0 cparasitic c=5f
 xwrd rd 0 cparasitic c=5f
@@ -68,10 +75,10 @@ xwhs hs 0 cparasitic c=5f
 xwflag flag 0 cparasitic c=5f
 xwgain gain 0 cparasitic c=5f
 xwvalid valid 0 cparasitic c=5f
-* 5.9 keV: 1617 e-, 51.81 nA for 5 ns at half height, drawn out of DET into VDDA, at 4.43 us
-* (at 4.40 us, and at 4.37 us, the run stopped on a collapsed time step at a clock edge shortly
-* after the event; docs/notes/power-bench.md. The event's time in the window is arbitrary.)
-idet det vdda pulse(0 51.81n 4.43u 1n 1n 4n)
+* 5.9 keV: 1617 e-, 51.81 nA for 5 ns at half height, drawn out of DET into VDDA, at 4.23 us
+* (4.03 us after the release of rst_n, inside the window that opens at edge 39; the event's time
+* in the window is arbitrary)
+idet det vdda pulse(0 51.81n 4.23u 1n 1n 4n)
 .control
 set num_threads=1
 save v(rst) v(flag) v(valid) v(gain) i(vvdda) i(vvddlc) i(vvddls) v(vdda) v(vddlc) v(vddls)

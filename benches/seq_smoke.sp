@@ -69,8 +69,8 @@ let errs = 0
 compose e_rst values 5 81 86 0
 compose e_gsw values 16 59 97 0
 compose e_srl values 10 15 91 96 0
-compose e_srh values 21 26 102 107 0
-compose e_az values 27 37 108 118 0
+compose e_srh values 31 36 112 117 0
+compose e_az values 21 37 102 118 0
 compose e_thr values 38 81 119 0
 compose e_thl values 39 55 120 0
 compose e_thh values 56 80 0

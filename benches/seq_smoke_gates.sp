@@ -8,7 +8,7 @@ seq_smoke_gates: the gate-level sequencer lc_seq_gates (kit cells as transistors
 * 250.5 ns). cout rises at 4.93 us, first sampled at edge 48 (e = 48, armed at edge 39), and
 * stays high over the high-threshold check (cout(57)), so the channel goes to low gain; rd is
 * high for one cycle at 7.93 us (sampled at edge 78, valid at 75). The run ends after the second
-* arming (edge 120; this gate-level deck stops at 8.4 us, after edge 81). Each output drives a kit inverter (stand-in for the level shifter's input,
+* arming (edge 120; this gate-level deck ends at 8.4 us, after edge 81). Each output drives a kit inverter (stand-in for the level shifter's input,
 * on its own supply) and a 5 fF wire estimate.
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -20,10 +20,17 @@ seq_smoke_gates: the gate-level sequencer lc_seq_gates (kit cells as transistors
 .option method=gear reltol=1e-3
 vdl vddl 0 {vddl}
 vld vload 0 {vddl}
-vclk clk_s 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
-vrstn rstn_s 0 pwl(0 0 200n 0 201n {vddl})
-vcout cout_s 0 pwl(0 0 4930n 0 4931n {vddl} 5930n {vddl} 5931n 0)
-vrd rd_s 0 pwl(0 0 7930n 0 7931n {vddl} 8030n {vddl} 8031n 0)
+* Each 1 ns edge of the sources is four equal, collinear PWL segments: the same straight ramp,
+* with a breakpoint at every vertex, so that no time step spans the switching of an input
+* buffer at mid-edge (one step of 0.4 ns there could run Newton off to NaN, and ngspice then
+* retried every smaller step from that NaN: "Timestep too small", docs/notes/power-bench.md).
+vclk clk_s 0 pwl(0 0 50n 0 50.25n {0.25*vddl} 50.5n {0.5*vddl} 50.75n {0.75*vddl} 51n {vddl}
++ 100n {vddl} 100.25n {0.75*vddl} 100.5n {0.5*vddl} 100.75n {0.25*vddl} 101n 0 150n 0) r=50n
+vrstn rstn_s 0 pwl(0 0 200n 0 200.25n {0.25*vddl} 200.5n {0.5*vddl} 200.75n {0.75*vddl} 201n {vddl})
+vcout cout_s 0 pwl(0 0 4930n 0 4930.25n {0.25*vddl} 4930.5n {0.5*vddl} 4930.75n {0.75*vddl}
++ 4931n {vddl} 5930n {vddl} 5930.25n {0.75*vddl} 5930.5n {0.5*vddl} 5930.75n {0.25*vddl} 5931n 0)
+vrd rd_s 0 pwl(0 0 7930n 0 7930.25n {0.25*vddl} 7930.5n {0.5*vddl} 7930.75n {0.75*vddl}
++ 7931n {vddl} 8030n {vddl} 8030.25n {0.75*vddl} 8030.5n {0.5*vddl} 8030.75n {0.25*vddl} 8031n 0)
 rclk clk_s clk 1k
 rrstn rstn_s rstn 1k
 rcout cout_s cout 1k
@@ -71,8 +78,8 @@ let errs = 0
 compose e_rst values 5 81 0
 compose e_gsw values 16 59 0
 compose e_srl values 10 15 0
-compose e_srh values 21 26 0
-compose e_az values 27 37 0
+compose e_srh values 31 36 0
+compose e_az values 21 37 0
 compose e_thr values 38 81 0
 compose e_thl values 39 55 0
 compose e_thh values 56 80 0

@@ -2,8 +2,8 @@ window: the product's 1 ms event window: leakage of the floating nodes, no false
 * The channel (spice/lc_front.spice) in event mode with the product's window of 10,000 cycles
 * (1 ms), in two frames of one transient:
 *   A  fixed high gain, 600 e- after arming: the high gain G (CDS over the charge) of this run
-*   B  event window: armed at 9.7 us, no charge for 990 us, then 5.9 keV (1617 e-) at
-*      999.7 us; the comparator must stay low over the window (no false flag), rise at the
+*   B  event window: armed at 11.2 us, no charge for 990 us, then 5.9 keV (1617 e-) at
+*      1001.2 us; the comparator must stay low over the window (no false flag), rise at the
 *      event, stay low under the high threshold (high gain kept), and the CDS must be within
 *      3 % of 1617 e- x G.
 * Why the bench drives the controls itself: with the live sequencer the 10 MHz clock holds the
@@ -11,7 +11,7 @@ window: the product's 1 ms event window: leakage of the floating nodes, no false
 * cycle table (rtl/lc_seq.sv, edges of a 100 ns clock) from PWL sources at 1.2 V levels through
 * 1 kohm with 1 ns edges into lc_front's level shifters, and nothing switches for 990 us, so the
 * step grows to 1 us. The reaction to COUT (flag, THL -> THH, the gain decision, SS) is placed
-* at the times the sequencer would give it for an event at 999.7 us (e = the first sampling
+* at the times the sequencer would give it for an event at 1001.2 us (e = the first sampling
 * edge after it): THL off at e+7, THH on at e+8, SS e+21..e+26.
 * gmin: 1e-18 S here (the project's 1e-15 S would itself leak 2 fA into a node at 2 V).
 * Prints false_flag (1 if COUT rose in the window before the event), misses (no rise at the
@@ -39,17 +39,19 @@ vth vdda th0 {d_h}
 rth th0 vthh 10k
 cth vthh 0 50f
 .param hi={vddl}
-* the controls (1 = switch closed), times in us; frame B starts at 5.8 us
-vrst rst_s 0 pwl(0 {hi} 0.5u {hi} 0.501u 0 5.8u 0 5.801u {hi} 6.3u {hi} 6.301u 0)
-vgsw gsw_s 0 pwl(0 {hi} 1.6u {hi} 1.601u 0 5.8u 0 5.801u {hi} 7.4u {hi} 7.401u 0)
-vsrl srl_s 0 pwl(0 0 1.0u 0 1.001u {hi} 1.5u {hi} 1.501u 0 6.8u 0 6.801u {hi} 7.3u {hi} 7.301u 0)
-vsrh srh_s 0 pwl(0 0 3.1u 0 3.101u {hi} 3.6u {hi} 3.601u 0 8.9u 0 8.901u {hi} 9.4u {hi} 9.401u 0)
-vaz az_s 0 pwl(0 0 2.1u 0 2.101u {hi} 3.7u {hi} 3.701u 0 7.9u 0 7.901u {hi} 9.5u {hi} 9.501u 0)
-vthr thr_s 0 pwl(0 {hi} 3.8u {hi} 3.801u 0 5.8u 0 5.801u {hi} 9.6u {hi} 9.601u 0)
-* event at 999.7 us: first sampling edge e at 999.75 us; THL off at e+7, THH on at e+8
-vthl thl_s 0 pwl(0 0 3.9u 0 3.901u {hi} 5.7u {hi} 5.701u 0 9.7u 0 9.701u {hi} 1000.45u {hi} 1000.451u 0)
-vthh thh_s 0 pwl(0 0 1000.55u 0 1000.551u {hi})
-vss ss_s 0 pwl(0 0 5.1u 0 5.101u {hi} 5.6u {hi} 5.601u 0 1001.85u 0 1001.851u {hi} 1002.35u {hi} 1002.351u 0)
+* the controls (1 = switch closed), times in us; frame B starts at 7.3 us. Frame A's reset is
+* held 2 us from power-up: the 1 uA reference charges the CSA load's held bias (about 0.6 pF on
+* VBNS) in about 0.6 us, and with 0.5 us the CSA railed at slow_cold
+vrst rst_s 0 pwl(0 {hi} 2u {hi} 2.001u 0 7.3u 0 7.301u {hi} 7.8u {hi} 7.801u 0)
+vgsw gsw_s 0 pwl(0 {hi} 3.1u {hi} 3.101u 0 7.3u 0 7.301u {hi} 8.9u {hi} 8.901u 0)
+vsrl srl_s 0 pwl(0 0 2.5u 0 2.501u {hi} 3u {hi} 3.001u 0 8.3u 0 8.301u {hi} 8.8u {hi} 8.801u 0)
+vsrh srh_s 0 pwl(0 0 4.6u 0 4.601u {hi} 5.1u {hi} 5.101u 0 10.4u 0 10.401u {hi} 10.9u {hi} 10.901u 0)
+vaz az_s 0 pwl(0 0 3.6u 0 3.601u {hi} 5.2u {hi} 5.201u 0 9.4u 0 9.401u {hi} 11u {hi} 11.001u 0)
+vthr thr_s 0 pwl(0 {hi} 5.3u {hi} 5.301u 0 7.3u 0 7.301u {hi} 11.1u {hi} 11.101u 0)
+* event at 1001.2 us: first sampling edge e at 1001.25 us; THL off at e+7, THH on at e+8
+vthl thl_s 0 pwl(0 0 5.4u 0 5.401u {hi} 7.2u {hi} 7.201u 0 11.2u 0 11.201u {hi} 1001.95u {hi} 1001.951u 0)
+vthh thh_s 0 pwl(0 0 1002.05u 0 1002.051u {hi})
+vss ss_s 0 pwl(0 0 6.6u 0 6.601u {hi} 7.1u {hi} 7.101u 0 1003.35u 0 1003.351u {hi} 1003.85u {hi} 1003.851u 0)
 rrst rst_s rst 1k
 rgsw gsw_s gsw 1k
 rsrl srl_s srl 1k
@@ -84,44 +86,44 @@ xwhs_a hs vdda cparasitic c=4.5f
 xwhs_g hs 0 cparasitic c=0.5f
 xbco cbuf cout vddl 0 sg13g2_buf_1
 xwco cout 0 cparasitic c=3f
-* charges drawn out of DET into VDDA: 600 e- at 4.2 us (19.22 nA), 1617 e- at 999.7 us (51.81 nA)
-idet det vdda pwl(0 0 4.2u 0 4.201u 19.22n 4.205u 19.22n 4.206u 0
-+ 999.7u 0 999.701u 51.81n 999.705u 51.81n 999.706u 0)
+* charges drawn out of DET into VDDA: 600 e- at 5.7 us (19.22 nA), 1617 e- at 1001.2 us (51.81 nA)
+idet det vdda pwl(0 0 5.7u 0 5.701u 19.22n 5.705u 19.22n 5.706u 0
++ 1001.2u 0 1001.201u 51.81n 1001.205u 51.81n 1001.206u 0)
 .control
 set num_threads=1
 save v(hs) v(hrh) v(hrl) v(cout) v(xch.out) v(xch.sfo) v(xch.xcmp.a) @idet[current]
 + i(v.xcol.vmiref)
 * uic: the run starts from power-up with RST and GSW closed (docs/notes/op-with-open-switches.md)
-tran 1n 1002.5u 0 1u uic
+tran 1n 1004u 0 1u uic
 let vh = 0.6
 * charges from the source's running integral (meas integ misreads a span that starts inside a
-* long step: 2x at 999.6 us here)
+* long step: 2x at 1001.1 us here)
 let qrun = integ(@idet[current])
-meas tran qa0 find qrun at=4.1u
-meas tran qa1 find qrun at=4.3u
-meas tran qb0 find qrun at=999.0u
-meas tran qb1 find qrun at=1000.0u
+meas tran qa0 find qrun at=5.6u
+meas tran qa1 find qrun at=5.8u
+meas tran qb0 find qrun at=1000.5u
+meas tran qb1 find qrun at=1001.5u
 let q_a_e = (qa1 - qa0)/1.602177e-19
 let q_b_e = (qb1 - qb0)/1.602177e-19
-meas tran hsa find v(hs) at=5.70u
-meas tran hra find v(hrh) at=5.70u
+meas tran hsa find v(hs) at=7.2u
+meas tran hra find v(hrh) at=7.2u
 let g_uv_e = 1e6*(hsa - hra)/q_a_e
 * frame B: the window from 0.2 us after arming to the event (single-time reads: the step is
 * up to 1 us in the window, too coarse for meas avg over short spans)
-meas tran cmax max v(cout) from=9.9u to=999.69u
-meas tran c_ev max v(cout) from=999.7u to=1000.4u
-meas tran c_hi find v(cout) at=1000.9u
+meas tran cmax max v(cout) from=11.4u to=1001.19u
+meas tran c_ev max v(cout) from=1001.2u to=1001.9u
+meas tran c_hi find v(cout) at=1002.4u
 let false_flag = cmax gt vh
-meas tran o1 find v(xch.out) at=10.4u
-meas tran o2 find v(xch.out) at=999.6u
-meas tran a1 find v(xch.xcmp.a) at=10.4u
-meas tran a2 find v(xch.xcmp.a) at=999.6u
-meas tran rh1 find v(hrh) at=10.4u
-meas tran rh2 find v(hrh) at=999.6u
-meas tran rl1 find v(hrl) at=10.4u
-meas tran rl2 find v(hrl) at=999.6u
-meas tran s1 find v(xch.sfo) at=10.4u
-meas tran s2 find v(xch.sfo) at=999.6u
+meas tran o1 find v(xch.out) at=11.9u
+meas tran o2 find v(xch.out) at=1001.1u
+meas tran a1 find v(xch.xcmp.a) at=11.9u
+meas tran a2 find v(xch.xcmp.a) at=1001.1u
+meas tran rh1 find v(hrh) at=11.9u
+meas tran rh2 find v(hrh) at=1001.1u
+meas tran rl1 find v(hrl) at=11.9u
+meas tran rl2 find v(hrl) at=1001.1u
+meas tran s1 find v(xch.sfo) at=11.9u
+meas tran s2 find v(xch.sfo) at=1001.1u
 let out_drift_mv = 1000*(o2 - o1)
 let a_drift_mv = 1000*(a2 - a1)
 let hrh_drift_mv = 1000*(rh2 - rh1)
@@ -129,13 +131,13 @@ let hrl_drift_mv = 1000*(rl2 - rl1)
 * the drift in electrons: SFO's move over the high gain at the hold (the follower's gain and
 * the hold's are within 1 % of each other, benches lg_lin: held_cds_mv against sfo_cds_mv)
 let leak_e = 1000*(s2 - s1)/(1e-3*g_uv_e)
-meas tran hsb find v(hs) at=1002.45u
-meas tran hrb find v(hrh) at=1002.45u
+meas tran hsb find v(hs) at=1003.95u
+meas tran hrb find v(hrh) at=1003.95u
 let cds_b = hsb - hrb
 let exp_b = q_b_e*1e-6*g_uv_e
 let err_pct = 100*abs(cds_b - exp_b)/exp_b
 let misses = false_flag + (c_ev lt vh) + (c_hi gt vh)
-meas tran iref_a avg i(v.xcol.vmiref) from=2u to=4u
+meas tran iref_a avg i(v.xcol.vmiref) from=3.5u to=5.5u
 let iref_ua = 1e6*iref_a
 print iref_ua
 print q_a_e q_b_e g_uv_e cmax c_ev c_hi out_drift_mv a_drift_mv hrh_drift_mv hrl_drift_mv

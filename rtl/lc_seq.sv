@@ -49,7 +49,7 @@
 //    5  rst 1->0 (gsw stays 1: the low-gain reset level settles)
 //   10  srl 0->1            15  srl 1->0            16  gsw 1->0 (not in mode 2'b10)
 //   21  az 0->1             31  srh 0->1 (inside AZ) 36  srh 1->0
-//   37  az 1->0 (one edge after srh opens)           38  thr 1->0    39  thl 0->1: ARMED
+//   37  az 1->0 (one edge after srh falls)           38  thr 1->0    39  thl 0->1: ARMED
 //   A photon that arrives between srh opening (36) and az opening (37) is in the CDS and
 //   not in the trigger (no flag); one after az opens is flagged with its full charge.
 //   40..41 blank: the synchroniser still holds cout from before arming.

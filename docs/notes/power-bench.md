@@ -1,53 +1,74 @@
 # The power bench did not finish
 
 **What failed.** benches/power.sp (lc_front with the sequencer as its synthesised kit-cell
-netlist, about 3000 transistors, one event cycle of 7.15 us at tt) stopped three ways:
-- with an operating point first: "Transient op failed, timestep too small" (the channel's
-  floating switch nodes, as in docs/notes/op-with-open-switches.md);
-- from power-up (uic) with the project's gmin of 1e-15 S: "Timestep too small ... trouble with
-  node clk" at 0.40 us;
-- the same with gmin 1e-12 S: the same stop at a falling clock edge, 1.0005 us, node
-  xseq.clk_b (the clock input buffer of the kit-cell netlist).
+netlist, one event cycle at tt) and the logic-only benches/seq_smoke_gates.sp stopped on
+"Timestep too small" a few tenths of a nanosecond into a clock edge, whatever the integration
+method (trap, damped trap, gear, backward Euler), solver (KLU or the default), gmin, itl4, cshunt
+or event time; the node named moved with each change (clk, xseq.clk_b, xseq.xiclk.net1, rstn).
+Earlier weak fixes (wire loads on the clock, trap, 0.2 ns clock edges, the event moved from 4.40
+to 4.43 us) each held for one netlist only; with the lead's new cycle table (284 cells, `make
+rtl`), seq_smoke_gates with 1 ns edges stopped at 0.30 us (by hand, plain ngspice at tt).
 
-**Cause.** Gear integration (the project's method) with the kit cells' sub-nanosecond edges on
-the large netlist: the step is cut to 1e-20 s at a clock edge and the run gives up. Not seen in
-benches/seq_smoke_gates.sp, which starts from an operating point (no floating switch nodes
-without the channel).
+**Cause.** Not a time-step (truncation-error) collapse and not a model discontinuity: one
+Newton solve runs off to NaN, and every retry starts from that NaN.
+1. Along a linear source ramp the truncation-error control doubles the step (0.1, 0.2, 0.4 ns):
+   nothing in the circuit moves on a straight ramp. The input buffer behind the 1 kohm (the
+   clock's xiclk, or the reset's) switches at mid-edge, in tens of picoseconds, with 35
+   flip-flops' clock inverters behind it, and one step of 0.39 ns from edge + 0.496 ns spans that
+   whole switching.
+2. Newton on that step fails. The kit's MOS is PSP 103.6 compiled to OSDI, with no voltage
+   limiting, so the iterates can run off to kilovolts; there the gate-tunnelling and junction
+   exponentials overflow, and the solution turns NaN.
+3. ngspice rejects the step and retries with a step 8 times smaller. Built-in models predict
+   their terminal voltages from the state vector at the first iteration of a step; an OSDI
+   device is evaluated at the last iterate (CKTrhsOld, ngspice 45 src/osdi/osdiload.c), which
+   is the NaN left by the failed solve. Every retry fails at its first iteration, down to the
+   minimum step. The "trouble with node" is only the first node of the convergence test, which
+   reads NaN.
+Mostly the failed attempt stays finite and the retry recovers: a "near miss". Whether a given
+edge ends in NaN depends on the flip-flops' states and on rounding, so the stop moved with any
+change of netlist, event, method or model build, and no tolerance or gmin could move it away.
+The 1 kohm matters because a clock pin driven straight from the source is pinned to it, and
+0.1 or 0.2 ns edges help because the edge's own breakpoints then keep the steps short across the
+switching (but 0.2 ns still stopped in seq_smoke_gates at 4.05 us).
 
-**Fix.** The clock, reset and rd lines carry their wire estimates (10, 5 and 5 fF; before,
-the clock node was 1 kohm into a bare cell input), and trapezoidal integration for this deck (`option method=trap` before its tran), uic,
-gmin 1e-12 S (3 pA a node: nothing against the supplies' microamperes). Trap without the
-line loads ended once (analog_uw 75.4, logic_uw 3.92, total_uw 79.4, before the SFO reservoir)
-and failed once with KLU at 4.5 us (signoff sim and CI, node clk). With the line loads, by hand
-in copies of the signoff run folder at tt (schematic, 600 fF reservoir on SFO):
+**Experiments** (build/stepdbg/, plain ngspice 45 at tt, seq_smoke_gates with the new netlist:
+1 ns edges through 1 kohm; each step decision logged through ngspice's shared-library sync
+callback, build/stepdbg/tracer/steptrace.c; schematic):
 
-| solver | result | wall |
-|---|---|---|
-| trap, KLU | analog_uw 75.65, shifter_uw 0.019, logic_uw 6.27, total_uw 81.94 | 13.7 min |
-| trap, default solver | analog_uw 75.65, shifter_uw 0.019, logic_uw 5.74, total_uw 81.41 | 15.3 min |
-| gear, KLU | step collapsed at 6.0 us, node clk | |
+| run | result |
+|---|---|
+| as it was, kit psp103.osdi | stop at 0.300496 us: step 3.92e-10 s, then 4.9e-11 ... 5e-20, each cut by 8 (Newton failures), no truncation reject; 10 Newton failures, all at that point |
+| the same with `set ngdebug` | "non-convergence, node clk is nan" at every retry |
+| PSP recompiled from the kit's Verilog-A (OpenVAF) | no stop to 2.3 us, but Newton failures ("near misses") at 1.1005, 1.3005, 1.4005, 1.6005, 1.7005 us: each at edge + 0.496 ns with a step of 3.92e-10 s |
+| recompiled with the induced-gate-noise node NOI removed | the same near misses: NOI is not the cause |
+| recompiled with a NaN check on the currents, charges and their derivatives | stop at 1.7005 us; no NaN at sane voltages: the first NaN appears at iterates of 1e7 V, after the linear solve had run off |
+| single kit NMOS and PMOS, DC sweep of Vds through 0 in 1 uV steps, Vgs 0 to 1.2 V | no NaN, no failure (no discontinuity at Vds = 0) |
+| each 1 ns source edge as four collinear PWL segments (the fix) | to 2.3 us with 0 Newton failures: steps of about 0.1 ns at most across mid-edge; the point at edge + 0.496 ns no longer occurs |
+| as it was, clock 0.37 ns later | stop at 1.100866 us (edge + 0.496 ns), the same signature |
+| the fix, clock 0.37 ns later | to 2.3 us, 0 Newton failures |
+| as it was, clock 1.13 ns later | to 2.3 us; 3 Newton failures (1.1016, 1.6016, 1.7016 us, each edge + 0.496 ns, step 3.92e-10 s), recovered |
+| the fix, clock 1.13 ns later | to 2.3 us, 0 Newton failures |
+| as it was, clock 2.71 ns later | to 2.3 us; 5 Newton failures (one at the reset release, four at falling clock edges), recovered |
+| the fix, clock 2.71 ns later | to 2.3 us, 0 Newton failures |
 
-The deck uses trap with KLU. The two solvers differ by 9 % in logic_uw (0.5 uW), under 1 % of
-the total; the row's limit is 120 uW. KLU is slower than the default solver on the one-channel
-benches (hg_gain 113 s against 97 s), so only this deck uses it.
+Without the vertices the failing attempt recurs at falling edges, always from edge + 0.496 ns
+with the same step, and two of the four clock phases stopped; with them no Newton solve failed
+in 4 x 2.3 us (about 180 clock edges). That count, not a run that happens to finish, is the
+measure of survival.
 
-**Third failure.** After the gain-switch dummy went from 0.35u to 0.4u the same deck stopped
-again (CI and by hand, copies of the signoff run folder at tt): "Timestep too small ... trouble
-with node clk" at 4.50 us (trap, KLU), node rstn at 4.65 us (trap, default solver), node clk at
-6.00 us (gear, KLU), node xseq.xirstn.net1 at 6.40 us (trap, KLU, step of at most 1 ns). The
-stop time did not move with itl4=50, gmin 1e-10 S or cshunt=1e-16 F; starting from an
-operating point (floating nodes pinned through 1e26 H) stopped at the first time point on a
-NAND4 stack node. rshunt=1e10 ohm ran through but lets DET leak 0.2 nA, which drives the CSA
-off its point: not used. The stops sit at clock edges shortly after the event.
+**Fix.** The waveform is not changed: each 1 ns edge of the clock, reset, rd and cout sources
+is written as four equal collinear PWL segments (`pwl(...) r=50n` for the clock), so that ngspice
+puts a breakpoint every 0.25 ns along the ramp; after each it restarts at first order with a step
+of at most a tenth of the segment, and no step spans the input buffer's switching. Done in
+benches/power.sp (clock back to 1 ns edges, the event at 4.23 us) and
+benches/seq_smoke_gates.sp. Gear and reltol 1e-3 stay (the energy, below). The root, a retry that
+starts from the failed iterate, is ngspice's handling of OSDI devices and cannot be changed in a
+deck; a bench that drives a kit cell from a linear source ramp through a resistor needs the
+vertices.
 
-**Fix (weak).** The event moved from 4.40 to 4.43 us after the start (the time of a photon in
-the window is arbitrary): trap with KLU then runs through, analog_uw 75.66, shifter_uw 0.017,
-logic_uw 5.56, total_uw 81.24 at tt (schematic, by hand in the signoff run folder, 14 min). At
-4.37 us it stopped at 5.10 us. The run is deterministic, so CI repeats it, but any change of
-the netlist can bring the stop back: the cause inside the solver is not found.
-
-**Fourth failure: the logic's energy was wrong.** The trapezoidal runs that went through read
-logic_uw = 5.6 uW. Copies of the deck run by hand at tt (schematic, signoff's run folder,
+**The logic's energy under trap was wrong.** The trapezoidal runs that went through (before the
+cause above was found) read logic_uw = 5.6 uW. Copies of the deck run by hand at tt (schematic, signoff's run folder,
 2026-12-22) for 2 us, the logic's energy integrated from 0.5 to 2.0 us (no event yet):
 
 | integration | time points | logic energy, 0.5 to 2.0 us | as power |
@@ -70,36 +91,31 @@ logic draws about 14.5 uW, not 5.6, and the channel about 90 uW, not 81 (still u
 
 **Cause.** Trapezoidal integration does not damp a mode much faster than its step (it is not
 L-stable); the kit cells' internal nodes switch in tens of picoseconds, the sampled supply
-current rings from point to point, and its integral depends on where the points fall. The
-earlier two-solver comparison (above: 9 % apart) had only compared two trapezoidal runs.
+current rings from point to point, and its integral depends on where the points fall. An
+earlier comparison of two solvers (9 % apart) had only compared two trapezoidal runs.
 
-**Fifth look at the step collapse.** With gear or damped trap, every full run stopped at some
-clock edge: gear at 6.00 us (node clk), damped trap (xmu 0.4) at 4.20 us (clk) whatever the event
-time (4.40, 4.43, 4.46, 4.49 us), xmu 0.35 at 1.00 us, xmu 0.45 at 1.90 us, backward Euler
-(gear, maxord 1) at 3.80 us; a clock edge of 2 ns at 0.70 us (xseq.xiclk.net1). The stops sit a
-few tenths of a nanosecond into a clock edge, most on its falling side, and name the clock
-input node or the first node after it. A small deck repeats it: the clock through 1 kohm into
-one sg13g2_buf_1 that clocks 35 sg13g2_dfrbp_1 (gear, reltol 1e-3) stopped at 3.70 us on node
-clk; the same deck ran 8 us with the clock pin driven straight from the source, and also with
-0.1 ns source edges; with the kit's PSP gate parameter rint set to 0 in a copy of the model
-cards it stopped at the same point. But in the full deck the node named moves with what is
-changed: with the clock, reset and rd fed by a kit sg13g2_buf_4 from the source, the stop came
-at 0.30 us (xclkdrv.net1, damped trap) and 3.25 us (gear); with 0.2 ns edges and damped trap
-and the event at 4.40 us, at 4.65 us on rstn, a node that no longer moves. The mechanism is not
-found.
+**Run time.** `signoff sim signoff/lobe_charge.toml power --corner tt` with the fix, 1 ns
+edges and the event at 4.23 us ran through in 10.0 min (7393 time points, 2026-12-23, with up to
+three other simulations on the machine; schematic): analog_uw 58.865, shifter_uw 0.023,
+logic_uw 14.691, total_uw 73.579 (analog_uw was 75.6 before the channel's repairs committed the same day;
+the deck was not rerun without this fix to separate the two). What limits the step, from the step log of a 2 us copy of the same deck
+(build/stepdbg/pw, plain ngspice with the default solver, 0.5 to 2 us): 94 time points a clock
+cycle, of which 63 % lie within 2 ns after a clock edge (about 30 an edge: the kit cells'
+internal nodes switch in tens of picoseconds at reltol 1e-3, and the ramp's breakpoints restart
+the step four times an edge: about 10 of the 30, against 17 an edge without them in
+seq_smoke_gates), 82 % within 10 ns, and 15 % are steps at
+the 5 ns maximum between edges. The analog channel sets almost none. A maximum step of 20 ns
+instead of 5 ns cut the points by 10 % and moved the logic's energy by 0.08 % and the analog
+energy by 0.007 %, but not the run time (192 s against 194 s: the quiet points cost one or two
+iterations each), so it was not taken. Two minutes would need about a fifth of the points, and
+looser tolerances move the logic's energy (the table above): not met.
 
-**Fix (weak, as before).** Gear, as every other bench, with 0.2 ns clock edges (a kit cell's own
-edges are about 0.1 ns) runs through: analog_uw 75.64, shifter_uw 0.019, logic_uw 14.53,
-total_uw 90.18 at tt (by hand in a copy of the signoff run folder, 10 min with seven other runs
-at once); damped trap with the same edges gave 75.68 / 0.019 / 14.21 / 89.92. The run is
-deterministic, so CI repeats it, but a change of the netlist can bring the stop back: the
-logic-only benches/seq_smoke_gates.sp (gear, `make seq-smoke-gates`, not in CI) stops at 2.1 us
-with 1 ns clock edges and at 4.05 us (node xseq.clk_b) with 0.2 ns edges.
+With the fix, `make seq-smoke-gates` (plain ngspice at tt, 1 ns edges, the new cycle table in its
+edge list: srh 31/36, az 21/37) ran the whole 8.4 us: seq_errors 0, t_armed_us 4.0515,
+logic_uw 14.456 (schematic, 13.7 min with other runs on the machine).
 
-**Still open.** The cause of the collapse. And the run takes about 8 to 10 minutes, far over
-the 2-minute aim for one bench at one corner: a Newton iteration loads the sequencer's 2652
-kit-cell transistors (16 ms an iteration), and one event cycle (7.25 us) needs about 5000 to
-6700 time points at reltol 1e-3. Looser tolerances cut the points by up to a third but either
-stopped on a collapsed step or moved the logic's energy (table above), and the kit-cell
-netlist at transistor level is the bench's purpose (the co-simulated sequencer draws no
-power), so the bench runs once, at tt, as its row asks; signoff/pending lists its time.
+**Still open.** The run time, over the 2-minute aim (signoff/pending lists it). The fix was
+checked at tt only, on the new cycle table, with the event at 4.23 us and the clock moved by
+0.37, 1.13 and 2.71 ns in seq_smoke_gates; not at slow_cold or fast_hot. The runs logged
+through the shared library (build/stepdbg/tracer) end with "Timestep too small" at the final
+time (a last step of 7e-24 s, after all data); the plain ngspice runs of the same decks do not.
