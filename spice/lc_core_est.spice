@@ -26,10 +26,10 @@ xc1 DET OUT cparasitic c=0.604f
 xc2 DET x cparasitic c=2.39f
 * the reset gate's coupling finger to IN, its spine, and the reset device's gate beside its DET
 * strip: with the reset switch's channel charge it sets V_LG0 (lc_fb's header)
-xccr RSTB DET cparasitic c=0.794f
+xccr RSTB DET cparasitic c=0.667f
 * IN (DET): its lines over the VDDA n-well; what is left to VSS is fringe to the substrate
 * through the well (Magic's model), over the 0.05 fF budget
-xcw_det_a DET VDDA cparasitic c=1.85f
+xcw_det_a DET VDDA cparasitic c=1.86f
 xcw_det_g DET VSS cparasitic c=0.102f
 xcw_det_d1 DET d1 cparasitic c=0.0507f
 * x: its spine and the shield MIM's plate; to VSS, the wiring over the substrate
