@@ -1,21 +1,24 @@
 * lc_fb: dual-gain feedback network of the charge amplifier
 *
-* C1 (high gain) and C2 (added in low gain) are drawn metal fringe capacitors; here they are the
-* kit's cparasitic with the stated fringe estimate (extraction replaces them once drawn).
-*   high gain (GSW open):   OUT moves q/C1      = about 270 uV/e- (C1 effective 0.6 fF with switch overlaps)
-*   low gain  (GSW closed): OUT moves q/(C1+C2) = about 53 uV/e-  (C1 + C2 = 3.0 fF)
-* Reset level: the PMOS reset switch's channel charge and gate step, released when RSTB rises to VDDA,
-* push OUT from VDDA - Vsg (about 2.36 V) down to V_LG0 (about 0.9 V at tt): the charge-injection
-* level shift of the dual-gain SOI charge-sensitive pixel (its section 3, equations 3 to 5). The
-* charge grows with VDDA, so V_LG0 rises only about 0.5 V per volt of VDDA and the follower's
-* ceiling, which rises one for one, keeps its margin at low supply (bench hg_gain prints v_lg0).
-* Gain switch: NMOS-led, since a PMOS on a VDDA n-well cannot conduct at x = V_LG0 (about 0.9 V).
-* Its dummy, driven by GSWB, takes back the channel charge that the switch leaves on x
-* when it opens; what remains moves OUT by C2/(C2+Cx) * q_x / C1, about 0.4 V per fC with the
-* 6 fF shield on x; with the dummy V_HG0 stays 40 to 60 mV above V_LG0 (bench hg_gain, hg0_step_mv).
+* C1 (high gain) and C2 (added in low gain) are drawn metal fringe capacitors (layout/lc_core.py):
+* extracted C1 0.60 fF, C2 2.39 fF (docs/extraction.md).
+*   high gain (GSW open):   263 uV/e- at the held CDS, every corner (bench hg_gain, extracted)
+*   low gain  (GSW closed): 53 uV/e- at tt (bench lg_lin, extracted)
+* Reset level: the PMOS reset switch's channel charge and the reset gate's drawn coupling to IN
+* (0.67 fF), released when RSTB rises to VDDA, push OUT from VDDA - Vsg (about 2.33 V at tt) down
+* to V_LG0: the charge-injection level shift of the dual-gain SOI charge-sensitive pixel (its
+* section 3, equations 3 to 5). The coupling's share scales with VDDA alone, so V_LG0 rises less
+* than VDDA and the follower's ceiling, which rises one for one, keeps its margin at low supply:
+* V_LG0 0.93 / 1.02 / 1.09 V at slow_cold / tt / fast_hot, 0.70 V at the crossing ff, 60 C,
+* 2.97 V (bench hg_gain, extracted; crossings/crossings.toml, schematic with the drawn metal).
+* Gain switch: NMOS-led, since a PMOS on a VDDA n-well cannot conduct at x = V_LG0 (about 1 V).
+* Its dummy, clocked after the switch has opened, takes back the charge that the switch leaves
+* on x when it opens; what is left moves OUT by C2/(C2+Cx) * q_x / C1 (Cx: the 25 fF shield and
+* the wiring): V_HG0 - V_LG0 = 19 to 21 mV over the corners, 16 to 23 mV over 8 mismatch
+* samples at tt (bench hg_gain, hg0_step_mv, extracted).
 * Supply referencing: every capacitance of IN and x goes to VDDA where it can (reset switch well
 * and off-state gate at VDDA, x's MIM shield on VDDA), so a VDDA step moves IN and x together
-* (bench supply_step).
+* (bench supply_step; what is left is x's and IN's capacitance to VSS, printed beside worst_e).
 *
 * Devices only (the drawn core's LVS schematic): C1, C2 and the reset coupling are drawn metal,
 * so they and the wire loads are in spice/lc_core_est.spice, the schematic's estimates.

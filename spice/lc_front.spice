@@ -1,8 +1,8 @@
 * lc_front: one lobe-charge channel, the analog part (not a listed cell; decks include it)
 *
 * Supplies VDDA 3.3 V +-10 % (every block), VDDL 1.2 V +-10 % (the level shifters' inputs and
-* the comparator's COUT stage). Static current from VDDA about 18 uA: CSA 10, follower 2,
-* comparator 2, bias 5 (bench power: analog_uw).
+* the comparator's COUT stage). Static current from VDDA about 18 uA at tt: CSA 10.5,
+* follower 2, comparator 1.5, bias 4 with the 1 uA of IREF (bench power: analog_uw).
 * One of each block and nine level shifters, one for each sequencer control:
 *   lc_bias  IREF (1 uA into the pin) -> VBN VBNS (sampled in reset) VCN VCP VBP
 *   lc_core  CSA, feedback network, follower: DET -> OUT -> SFO

@@ -4,7 +4,9 @@
 * so that it passes SFO anywhere from 1.3 to 2.8 V) into a 100 fF cap_cmim whose bottom plate is
 * on VDDA: the held difference ignores a supply move that SFO follows one for one.
 * kT/C of one hold capacitor: 0.20 mV rms at 300 K, about 1 e- in high gain.
-* Settling: on-resistance about 20 kohm with the follower's 18 kohm: tau about 4 ns, 0.5 us samples.
+* Settling: the 0.5 us samples settle to the figure's accuracy: the held CDS agrees with SFO's own
+* step within 1 % (bench lg_lin: held_cds_mv against sfo_cds_mv) and events land within 0.2 %
+* of charge x gain (bench accept). No bench prints the hold's own time constant.
 *   HRL  low-gain reset level  (SRL)
 *   HRH  high-gain reset level (SRH)
 *   HS   signal level          (SS)
