@@ -59,7 +59,7 @@ MOS = {
     "mload": ("nmosHV", 10.0, 4.0, 4, ("VSS", "VBN", "n1"), "up"),
     # lc_fb xmrst: PMOS reset switch in the VDDA well (gate RSTB, low = reset)
     # (OUT strip left, DET strip right: towards the input device and the DET spine above)
-    "mrst": ("pmosHV", 0.55, 1.3, 1, ("OUT", "RSTB", "DET"), "down"),
+    "mrst": ("pmosHV", 0.3, 1.3, 1, ("OUT", "RSTB", "DET"), "down"),
     # lc_fb xmgsw: NMOS gain switch, twice the minimum width (a half-size dummy exists)
     "mgsw": ("nmosHV", 0.6, 0.55, 1, ("x", "GSW", "OUT"), "down"),
     # lc_fb xmgswd: its dummy, half the switch, source and drain on x, clocked by dg; beside the
@@ -99,7 +99,7 @@ MIM = {
 # devices' own strips included, meets its aim (docs/extraction.md).
 C2_FINGERS, C2_OV = 4, 1.81   # x | DET field, fingers from x and DET in turn: C1 + C2 = 3.0 fF
 C1_OV = 1.48                  # one OUT finger under a DET finger: C1, DET to OUT, 0.6 fF
-CCR_OV = 0.78                 # one RSTB finger between two DET fingers: RSTB to DET, 0.79 fF (V_LG0)
+CCR_OV = 1.18                 # one RSTB finger between two DET fingers: RSTB to DET, 0.94 fF (V_LG0)
 # Channels: Metal3 tracks, one a net, from the row outward. TOP right of the block (OUT and
 # RSTB lowest: they leave the block below the top wall), TOPL left of the cluster, BOTTOM below.
 TOP = ["OUT", "RSTB", "SFO", "VDDA", "VSS", "GSW", "VCP", "VBP"]

@@ -21,21 +21,21 @@
 * breaks the loop at OUT inside the core, loads the broken core with the same values.
 .subckt lc_core_metal VDDA VSS DET OUT SFO RSTB GSW VBN VCN x d1 n1
 * C1, high gain: the OUT finger under a DET finger, the reset switch's strips and the stubs
-xc1 DET OUT cparasitic c=0.604f
+xc1 DET OUT cparasitic c=0.603f
 * C2, added in low gain: the x and DET fingers of the fringe block (C1 + C2 = 3.0 fF)
 xc2 DET x cparasitic c=2.39f
 * the reset gate's coupling finger to IN, its spine, and the reset device's gate beside its DET
 * strip: with the reset switch's channel charge it sets V_LG0 (lc_fb's header)
-xccr RSTB DET cparasitic c=0.667f
+xccr RSTB DET cparasitic c=0.936f
 * IN (DET): its lines over the VDDA n-well; what is left to VSS is fringe to the substrate
 * through the well (Magic's model), over the 0.05 fF budget
 xcw_det_a DET VDDA cparasitic c=1.86f
-xcw_det_g DET VSS cparasitic c=0.102f
+xcw_det_g DET VSS cparasitic c=0.104f
 xcw_det_d1 DET d1 cparasitic c=0.0507f
 * x: its spine and the shield MIM's plate; to VSS, the wiring over the substrate
 xcw_x_a x VDDA cparasitic c=2.3f
-xcw_x_g x VSS cparasitic c=1.03f
-xcw_x_out x OUT cparasitic c=0.0614f
+xcw_x_g x VSS cparasitic c=1.02f
+xcw_x_out x OUT cparasitic c=0.0609f
 xcw_x_gsw x GSW cparasitic c=0.0253f
 xcw_x_vcn x VCN cparasitic c=0.0269f
 xcw_x_n1 x n1 cparasitic c=0.00479f

@@ -5,17 +5,17 @@
 *   high gain (GSW open):   263 uV/e- at the held CDS, every corner (bench hg_gain, extracted)
 *   low gain  (GSW closed): 53 uV/e- at tt (bench lg_lin, extracted)
 * Reset level: the PMOS reset switch's channel charge and the reset gate's drawn coupling to IN
-* (0.67 fF), released when RSTB rises to VDDA, push OUT from VDDA - Vsg (about 2.33 V at tt) down
+* (0.94 fF extracted), released when RSTB rises to VDDA, push OUT from VDDA - Vsg (about 2.33 V at tt) down
 * to V_LG0: the charge-injection level shift of the dual-gain SOI charge-sensitive pixel (its
 * section 3, equations 3 to 5). The coupling's share scales with VDDA alone, so V_LG0 rises less
 * than VDDA and the follower's ceiling, which rises one for one, keeps its margin at low supply:
-* V_LG0 0.93 / 1.02 / 1.09 V at slow_cold / tt / fast_hot, 0.70 V at the crossing ff, 60 C,
-* 2.97 V (bench hg_gain, extracted; crossings/crossings.toml, schematic with the drawn metal).
+* V_LG0 0.80 / 0.97 / 1.13 V at slow_cold / tt / fast_hot, 0.74 V at the crossing ff, 60 C,
+* 2.97 V (bench hg_gain, extracted; signoff/lc_fringe.toml, schematic with the drawn metal).
 * Gain switch: NMOS-led, since a PMOS on a VDDA n-well cannot conduct at x = V_LG0 (about 1 V).
 * Its dummy, clocked after the switch has opened, takes back the charge that the switch leaves
 * on x when it opens; what is left moves OUT by C2/(C2+Cx) * q_x / C1 (Cx: the 25 fF shield and
-* the wiring): V_HG0 - V_LG0 = 19 to 21 mV over the corners, 16 to 23 mV over 8 mismatch
-* samples at tt (bench hg_gain, hg0_step_mv, extracted).
+* the wiring): V_HG0 - V_LG0 = 17 to 21 mV over the corners, 16 to 23 mV over 8 mismatch
+* samples at tt (with the earlier 0.55u reset switch) (bench hg_gain, hg0_step_mv, extracted).
 * Supply referencing: every capacitance of IN and x goes to VDDA where it can (reset switch well
 * and off-state gate at VDDA, x's MIM shield on VDDA), so a VDDA step moves IN and x together
 * (bench supply_step; what is left is x's and IN's capacitance to VSS, printed beside worst_e).
@@ -30,9 +30,12 @@
 .subckt lc_fb VDDA VSS IN OUT RSTB GSW GSWB x
 * reset switch: PMOS in a VDDA n-well (its junction and off-state gate are VDDA-referred).
 * Its channel charge grows with IN - |Vt| (3x from slow_cold to fast_hot), faster than the drop
-* that V_LG0 needs (IN - V_LG0, 1.8x), so it supplies only half of the reset charge:
-* w=0.55u l=1.3u, about 1.2 fC at tt (docs/notes/reset-level-spread.md)
-xmrst OUT RSTB IN VDDA sg13_hv_pmos w=0.55u l=1.3u
+* that V_LG0 needs (IN - V_LG0, 1.8x), so the drawn coupling supplies most of the reset charge
+* (docs/notes/reset-level-spread.md). Minimum width, w=0.3u l=1.3u: its DET-side junction is
+* DET's leakage, whose shot noise over the 1 ms CDS was 6 e- at fast_hot with w=0.55u (the noise
+* bench's split by device) and whose drift over the window was -22 e-; with w=0.3u -8.6 e-
+* (bench window, extracted)
+xmrst OUT RSTB IN VDDA sg13_hv_pmos w=0.3u l=1.3u
 * drawn coupling from the reset gate line to IN (a Metal2 finger beside the IN wire, fringe
 * estimate 0.6 fF): the other half of the reset charge, 0.6 fF x VDDA, which scales with VDDA
 * alone. Together: V_LG0 0.80 to 0.90 V over the three corners (lc_ls-driven bench, schematic)

@@ -34,21 +34,28 @@ V_LG0 by about 0.12 V at every corner; the case is kept as a corner of signoff/l
 
 ## Second run: all rows met
 
+With the coupling at 0.67 fF and the reset switch w=0.55u, `make crossings` ended SIGNOFF PASS:
+V_LG0 0.697 to 1.069 V (least at ff_hot_lov), A0 67.7 to 71.5 dB, every other row as below.
+
+## Third run (this commit): all rows met
+
+The reset switch then went to its minimum width (w=0.3u: DET's junction leakage, see
+spice/lc_fb.spice) and the coupling finger to 0.94 fF, which keeps V_LG0 centred.
 `make crossings`, SIGNOFF PASS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | lc_ls: IN to OUT/OUTB delay, worst edge (the sequencer's cycle is 100 ns) | at most 10 | 1.3581 | ns | ss_cold_pbcs | 0.9443 | 1.3581 | met on the schematic |
 | Comparator auto-zero loop's phase margin | at least 45 | 90.504 | deg | ss_cold_pbcs | 90.504 | 91.164 | met on the schematic |
-| CSA loop in low gain | at least 55 | 90.679 | deg | ss_cold_hiv | 90.679 | 91.992 | met on the schematic |
-| CSA loop under reset | at least 45 | 75.266 | deg | ss_cold_pbcs | 75.266 | 80.075 | met on the schematic |
-| CSA open-loop gain in low gain at 10 Hz | at least 66 | 67.655 | dB | ff_hot_lov | 67.655 | 71.486 | met on the schematic |
-| High-gain noise | at most 20 | 11.968 | e- rms | ff_hot_pwcs | 8.1091 | 11.968 | met on the schematic |
-| High-gain conversion gain | at least 150 | 238.94 | uV/e- | ff_hot_pwcs | 238.94 | 291.82 | met on the schematic |
-| Low-gain reset level at OUT: the CSA's floor (about 0.5 V) plus 0.15 V | at least 0.65 | 0.69679 | V | ff_hot_lov | 0.69679 | 1.0687 | met on the schematic |
-| High-gain reset level against the low-gain one (what the gain switch leaves on OUT) | at least -100, at most 100 | 10.34 | mV | ss_cold_hiv | 3.4418 | 10.34 | met on the schematic |
-| Event threshold in high-gain electrons (about 274 e- planned; the datasheet's budget) | at least 200, at most 350 | 231.21 | e- | ss_cold_pbcs | 231.21 | 294.38 | met on the schematic |
-| High threshold in high-gain electrons (about 2192 e-, 8 keV, planned; the datasheet's budget) | at least 1800, at most 2600 | 1956.7 | e- | ss_cold_pbcs | 1956.7 | 2391.7 | met on the schematic |
+| CSA loop in low gain | at least 55 | 90.815 | deg | ss_cold_hiv | 90.815 | 92.046 | met on the schematic |
+| CSA loop under reset | at least 45 | 68.825 | deg | ss_cold_pbcs | 68.825 | 75.831 | met on the schematic |
+| CSA open-loop gain in low gain at 10 Hz | at least 66 | 68.349 | dB | ss_cold_pbcs | 68.349 | 71.589 | met on the schematic |
+| High-gain noise | at most 20 | 11.399 | e- rms | ff_hot_pwcs | 8.1685 | 11.399 | met on the schematic |
+| High-gain conversion gain | at least 150 | 239.36 | uV/e- | ss_cold_hiv | 239.36 | 292.1 | met on the schematic |
+| Low-gain reset level at OUT: the CSA's floor (about 0.5 V) plus 0.15 V | at least 0.65 | 0.71734 | V | ss_cold_pbcs | 0.71734 | 1.0801 | met on the schematic |
+| High-gain reset level against the low-gain one (what the gain switch leaves on OUT) | at least -100, at most 100 | 10.596 | mV | ff_hot_pwcs | 4.2765 | 10.596 | met on the schematic |
+| Event threshold in high-gain electrons (about 274 e- planned; the datasheet's budget) | at least 200, at most 350 | 231.21 | e- | ss_cold_pbcs | 231.21 | 293.95 | met on the schematic |
+| High threshold in high-gain electrons (about 2192 e-, 8 keV, planned; the datasheet's budget) | at least 1800, at most 2600 | 1954.2 | e- | ss_cold_pbcs | 1954.2 | 2388.5 | met on the schematic |
 
-The thresholds in electrons spread most with the passives against the transistors (event
-231 to 294 e-, high 1957 to 2392 e-): the datasheet's threshold budget takes these.
+The thresholds in electrons spread most with the passives against the transistors: the
+datasheet's threshold budget takes these.

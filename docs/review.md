@@ -1,9 +1,11 @@
 # Review table
 
-One line for each finding of the design review of the plan (R1 to R9) and for each case of the
-second review (C1 to C3), with the bench or test that answers it and its result now. Figures
-are schematic runs of `signoff run` in CI on a clean clone on 2026-12-23 unless the line says
-otherwise.
+One line for each finding of the design review of the plan (R1 to R9), of the second review
+(C1 to C3), of the review of the first cut (F1 to F11) and of the review of the revised plan
+(P1 to P5), with the bench, test or run that answers it and its result now. Unless a line says
+otherwise, figures are from `signoff sim signoff/lobe_charge.toml BENCH --corner ...` runs on
+2026-12-23 with lc_core simulated from its extracted layout (signoff/lobe_charge.toml sets its
+layout key); the CI run of the same commit is in the README.
 
 | id | finding | answered by | result now |
 |---|---|---|---|
@@ -19,6 +21,30 @@ otherwise.
 | C1 | a 1 ms window lets DET, x and the comparator's node a drift by leakage | benches/window.sp: event mode with the product's 1 ms window (controls from the bench, since the live sequencer's clock makes 1 ms too slow), gmin 1e-18 S, a late 5.9 keV event; own rows window_misses, window_err, window_leak (+-30 e-) | fixed: no false flag at any corner; late event within 1.2 %; drift +7.4 / +7.0 / -24.8 e- at tt / slow_cold / fast_hot (CI) |
 | C2 | idle clock after SRL, SRH and AZ fall; THR/THL break-before-make; outputs straight from flip-flops | tests/rtl/lc_seq_tb.sv (Icarus, 305,894 checks, 0 failures); rtl/synth.tcl maps every output onto a flip-flop (docs/notes/seq-reset-high-flops.md) | held. In cmp_blk the comparator's COUT glitches in the 100 ns gap between THR opening and THL closing (the plate floats at the trip point); the sequencer ignores cout until two edges after arming, so the glitch is never sampled |
 | C3 | spread of the fringe capacitors C1, C2 (and the reset coupling) moves V_LG0 and V_HG0 | signoff/lc_fringe.toml: the kit's cap corner moves every cparasitic (C1, C2, the reset coupling, the wire loads: 0.9 at bcs, 1.1 at wcs), not the MIM alone; lc_fringe crosses it against the transistor extremes and runs accept, lg_lin and hg_gain with own rows | held: V_LG0 0.80 V (slow_cold_cbcs) and 1.01 V (fast_hot_cwcs), misses 0, errors 0.33 and 0.18 %, INL under 0.02 % FS (CI). The coupling half of the reset charge scales with the fringe too, so V_LG0 moves less than the case assumed |
+
+
+Review of the first cut and of the revised plan:
+
+| id | finding | answered by | result now |
+|---|---|---|---|
+| F1 | the benches biased at 1.24 uA (10 Mohm beside the 1 uA source) | benches/column.inc: a PMOS cascode mirror copies a 1 uA bench reference into IREF; every channel bench prints iref_ua; every row rerun | iref_ua 1.000 at every corner (hg_gain, accept, loop, noise, window, power, lg_lin, cmp_thr, supply_step); with the true 1 uA the noise rose to 17.6 to 21.3 e- (schematic) before the repair of P1 |
+| F2 | the CSA's NMOS load in triode, A0 55 dB | spice/lc_csa.spice: NMOS cascode w=36u l=1.5u (load W/L kept); loop prints a0_db and csa_vsat_min_mv | A0 67.7 / 68.9 / 69.1 dB (fast_hot / tt / slow_cold, schematic with the drawn metal), least Vds - Vdsat 92 mV; floor 0.44 to 0.50 V against V_LG0 0.93 to 1.09 V; 67.7 dB at the crossing ff, 2.97 V, 60 C (lc_fringe) (docs/notes/csa-load-triode.md) |
+| F3 | the trigger referred to ground | spice/lc_cmp.spice: PMOS first and second stages on VDDA, PMOS auto-zero switch, thresholds VDDA - d from the column (benches/thresholds.inc); benches/supply_evt.sp with own rows supply_evt_false_flags and supply_evt_thr_shift (<= 20 e-) | no false flag for +-10 mV steps and a +100 mV ramp at any corner; threshold shift 10.9 / 11.8 / 12.1 e- per 10 mV (tt / slow_cold / fast_hot) (docs/notes/cmp-vdda-reference.md) |
+| F4 | a 600 fF reservoir on SFO patched two causes | Cc 42 fF, Cth 10.6 fF (identical units); the noise cured where it arises (P1); SFO's MIM 96 fF (8 x 8 um) | cmp_thr's high threshold independent of history within 0.6 e- and node a stays above 1.6 V; noise at fast_hot 11.0 e-; the channel's MIM area is in the datasheet |
+| F5 | the window's drift left out of the line width | window bench (leak_e); the datasheet's noise table adds its rms over a uniform arrival, leak_e / sqrt(12) | drift +9.3 / +8.0 / -22.2 e- (tt / slow_cold / fast_hot), rms 2.7 / 2.3 / 6.4 e- |
+| F6 | the gain-switch dummy tuned to the GSW/GSWB skew | spice/lc_fb.spice: the dummy's gate dg rises only after GSW has fallen (as lc_cmp_az); sized by simulation (docs/notes/gain-switch-dummy.md) | V_HG0 - V_LG0 = 20 / 19 / 21 mV at slow_cold / tt / fast_hot, 16 to 23 mV over 8 mismatch samples at tt |
+| F7 | comments against the operating point | each block's header states what a named bench prints (lc_csa, lc_sf, lc_core, lc_fb, lc_front, lc_sh, lc_cmp, lc_bias) | read again for this commit; lc_sh states that no bench prints the hold's own time constant |
+| F8 | comparator benches driven by an ideal source | cmp_az, cmp_blk and cmp_thr drive the comparator from lc_sf with its real load | cmp_az margin 90.5 to 91.2 deg; cmp_thr thresholds as F9 |
+| F9 | thresholds fixed in volts spread with the gain | cmp_thr prints thr_lo_e and thr_hi_e at every corner; the budget is in the datasheet (corners, capacitance crossings, mismatch, supply) | event 272 / 254 / 262 e-, high 2177 / 2159 / 2165 e- (tt / slow_cold / fast_hot); 231 to 294 and 1957 to 2392 e- in the crossings; mismatch sigma 3.1 e- (event); they do not track the gain (open: a threshold injected as charge at DET) |
+| F10 | no event-mode bench above 22.2 keV | benches/lg_evt.sp: 30 and 40 keV in event mode, own rows lg_evt_misses and lg_evt_err | misses 0, errors 0.22 % (slow_cold) and 0.08 % (fast_hot) at most |
+| F11 | a photon between SRH's end and arming never flagged | rtl/lc_seq.sv: AZ 21..37, SRH 31..36, one edge before AZ opens; tests/rtl/lc_seq_tb.sv checks the new table; benches/az_edge.sp (photons on both sides of the edge, own rows); cmp_thr with SRH inside AZ | 305,892 RTL checks, 0 failures; az_edge misses 0, CDS within 0.3 %; a photon in the last cycle before arming may also flag by its unsettled part (docs/notes/az-edge-settling.md) |
+| power | the step collapse at a clock edge | docs/notes/power-bench.md: a Newton failure across a kit buffer's switching ends in NaN, and ngspice retries OSDI devices from that NaN; breakpoints along each 1 ns source edge | runs with 1 ns edges and the event at 4.23 us, and after the sequencer's netlist changed (284 cells); about 10 min at tt (signoff/pending) |
+| P1 | F1, F2 and F4 together push the noise over 20 e- | noise split by device (the noise bench's per-source spectra); lc_bias samples the CSA load's bias (VBNS) while the reset is on, so the mirrored reference and column noise fall out of the CDS; 150 fF on OUT | 8.8 / 7.6 / 11.0 e- (tt / slow_cold / fast_hot), the stretch goal of 10 e- met at tt and slow_cold only; largest source: the input device's flicker (docs/notes/mirrored-bias-noise.md) |
+| P2 | "within a cycle" and the idle cycle cannot both hold | the cycle table of F11; az_edge's truth: a photon between SRH and AZ opening is in the CDS, one after AZ opens is flagged with its full charge | as F11; the logic bench around the model is the next stage's |
+| P3 | signoff extracts once, at nominal | signoff/pending 'tool:' row extraction-nominal; spice/lc_core_est.spice carries the extracted values, `make metal-check` compares them (in CI); lc_fringe and the crossings apply the cap corner to them | 26 of 26 values within 2 % (docs/extraction.md) |
+| P4 | a model fed its compared gains cannot miss | the next stage (the model) | not built here (signoff/pending: model-bench) |
+| P5 | a shield's missing via passes DRC and LVS | the layout fault tests/faults/lc_core_lvs_dummy_on_out.patch (the dummy's source on OUT), fails = "lvs" in signoff/lc_core.toml | caught by LVS |
+| X1 | crossings: V_LG0 0.57 V and A0 62.9 dB at ff, 2.97 V, 60 C | reset coupling 0.79 -> 0.67 fF; the case kept as lc_fringe's corner ff_hot_lov | 0.70 V and 67.7 dB (docs/crossings.md) |
 
 Found while building the benches (not in either review):
 
