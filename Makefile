@@ -89,7 +89,7 @@ logic-reset: build/lc_seq_reset_tb.vvp
 
 # The main job: one 5.9 keV and one 22.2 keV event through the channel at typical (the accept
 # bench, schematic, no mismatch samples), printing flag, gain and CDS of each.
-sim: rtl
+sim: rtl build/gds/lc_core.gds
 	signoff sim signoff/lobe_charge.toml accept --corner tt --samples 0 > build/sim.log 2>&1 || { tail -20 build/sim.log; exit 1; }
 	@D=build/signoff/lobe_charge.sim.accept/spec/accept/tt/run.log; \
 	grep -Eq '^misses' $$D || { echo "no figures in $$D"; exit 1; }; \

@@ -9,7 +9,8 @@ folders BUILD/<config>/spec/<bench>/<corner>/:
   lg_lin/lg_points.txt      (charge_e cds_v)            -> docs/img/lg_transfer.png
   noise/noise_onoise.txt    (frequency, V/sqrt(Hz))     -> docs/img/hg_noise.png
   hg_gain/run.log           (v_lg0 = ..., v_hg0 = ...)  -> docs/img/reset_levels.png
-Every plot is of schematic runs. A missing or garbled file stops the script with a message;
+The channel's runs (lobe_charge) simulate lc_core from its extracted layout; lc_fringe's run
+lc_core's schematic with the drawn metal at its extracted values. A missing or garbled file stops the script with a message;
 nothing is drawn from a partial set. Needs matplotlib (requirements-docs.txt).
 """
 
@@ -26,7 +27,7 @@ from lobe_charge.readers import InputError, read_spectrum  # noqa: E402
 
 EV_PER_E = 3.65  # eV per electron-hole pair in silicon
 MAIN = ("lobe_charge", ["tt", "slow_cold", "fast_hot"])
-CROSSED = ("lc_fringe", ["slow_cold_cbcs", "fast_hot_cwcs"])
+CROSSED = ("lc_fringe", ["slow_cold_cbcs", "fast_hot_cwcs", "ff_hot_lov"])
 OUT = Path(__file__).resolve().parent / "img"
 FIGURE = {"figsize": (6.0, 4.0), "dpi": 80}
 
@@ -58,7 +59,7 @@ def lg_transfer(build, plt):
         bottom.plot(kev, np.asarray(fit.deviations) / fit.full_scale * 100, "o-", ms=3,
                     label=f"{corner} (INL {fit.inl_pct_fs:.3f} % FS)")
     top.set_ylabel("CDS at SFO (mV)")
-    top.set_title("Low gain: transfer and deviation from the line (lg_lin, schematic)")
+    top.set_title("Low gain: transfer and deviation from the line (lg_lin, extracted core)")
     top.legend(fontsize=7)
     bottom.set_xlabel("charge (keV in silicon)")
     bottom.set_ylabel("deviation (% FS)")
@@ -77,7 +78,7 @@ def hg_noise(build, plt):
         ax.loglog(f, np.sqrt(s) / abs(gain), label=corner)  # read_spectrum gives V^2/Hz
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("noise density at HS / gain (e-/sqrt(Hz))")
-    ax.set_title("High-gain noise before CDS weighting (noise, schematic)")
+    ax.set_title("High-gain noise before CDS weighting (noise, extracted core)")
     ax.grid(True, which="major", lw=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
@@ -100,7 +101,7 @@ def reset_levels(build, plt):
     ax.set_xticks(x)
     ax.set_xticklabels(names, fontsize=7, rotation=15)
     ax.set_ylabel("OUT (V)")
-    ax.set_title("Reset levels at each corner (hg_gain, schematic)")
+    ax.set_title("Reset levels (hg_gain; lc_fringe corners: schematic + drawn metal)", fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT / "reset_levels.png")

@@ -50,7 +50,7 @@ xmsbn VBNS RST VBN VSS sg13_hv_nmos w=0.3u l=0.45u
 * hold capacitor on VSS (the load's source), MIM 12 x 12 um (about 215 fF). A held gate follows
 * the load's drain through its Cgd, which adds gm * Cgd / C(VBNS) to the load's output
 * conductance: with the gate alone (about 0.2 pF) the CSA's A0 fell from 72 to 64 dB; with this
-* MIM and the CSA's long cascode it is 67.7 to 69.1 dB over the corners (bench loop, a0_db;
+* MIM and the CSA's long cascode it is 69.2 to 70.7 dB over the corners (bench loop, a0_db;
 * 8 x 8 um gave 66.2 at tt; 16 x 16 um with the short cascode 65.9 at fast_hot)
 xcdbns VBNS VSS cap_cmim w=12u l=12u
 .ends lc_bias

@@ -2,7 +2,7 @@
 *
 * Supply VDDA 3.3 V +-10 %, 10.5 uA at tt (10 x the 1 uA reference through VBNS, the load's bias
 * sampled while the reset is on: lc_bias).
-* Open-loop gain A0 (bench loop, a0_db, at OUT = V_LG0): 67.7 to 69.1 dB over the corners with the
+* Open-loop gain A0 (bench loop, a0_db, at OUT = V_LG0): 69.2 to 70.7 dB over the corners with the
 * load's gate held on VBNS (its Cgd feeds OUT back into the held gate); the four devices keep at
 * least 92 mV of Vds - Vdsat (csa_vsat_min_mv). Schematic with the drawn metal at its extracted
 * values (spice/lc_core_est.spice), 2026-12-23.
@@ -34,7 +34,7 @@ xmcas OUT VCP d1 VDDA sg13_hv_pmos w=2u l=0.5u
 * NMOS cascode: wide, so that its Vgs at 10 uA is small and n1 = VCN - Vgs sits above the load's
 * Vdsat (w=4u l=1u left the load in triode, -18 to -39 mV, A0 55 to 59 dB); long, so that its
 * gm ro lifts the load's output resistance, which the held gate (VBNS) lowers. w=36u l=1.5u: the
-* four devices keep 92 to 93 mV of Vds - Vdsat and A0 is 67.7 to 69.1 dB over the corners with
+* four devices keep 92 to 95 mV of Vds - Vdsat and A0 is 69.2 to 70.7 dB over the corners with
 * the drawn metal (bench loop: csa_vsat_min_mv, a0_db; w=24u l=1u gave 83 to 85 mV and 64.9 to
 * 66.8 dB); the floor, n1 plus this device's Vdsat, is 0.44 to 0.50 V
 xmcasn OUT VCN n1 VSS sg13_hv_nmos w=36u l=1.5u

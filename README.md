@@ -10,49 +10,73 @@ two-threshold chopper comparator picks the gain for each event. Analog at VDDA 3
  DET --+-- C1 (HG fringe) ----------+                       SFO -[SRL]-> HRL
        +-- C2 -- x --[GSW, NMOS]----+                       SFO -[SRH]-> HRH
        +--[RST, PMOS + gate coupling]+                       SFO -[SS ]-> HS   (caps on VDDA)
-       +--> lc_csa (PMOS in, cascodes) --> OUT --> lc_sf (PMOS follower) --> SFO
- VTHR VTHL VTHH -> lc_cmp (threshold mux, Cth | Cc, auto-zeroed gain stage) -> COUT (1.2 V)
- IREF -> lc_bias -> VBN VCN VCP VBP VBC
+       +--> lc_csa (PMOS in, cascodes, 150 fF on OUT) --> OUT --> lc_sf (PMOS follower) --> SFO
+ VDDA-d -> lc_cmp (threshold mux, Cth | Cc, auto-zeroed PMOS stages on VDDA) -> COUT (1.2 V)
+ IREF -> lc_bias -> VBN VCN VCP VBP, and VBNS (the CSA load's bias, sampled while RST is on)
  lc_seq (rtl/lc_seq.sv, 10 MHz, 1.2 V) -> kit buffers -> 9 x lc_ls -> RST GSW SRL SRH SS AZ THR THL THH
 ```
 
-Blocks: spice/lc_csa, lc_fb, lc_sf (together lc_core), lc_sh, lc_cmp, lc_ls, lc_bias, and the
-channel spice/lc_front.spice; the sequencer rtl/lc_seq.sv; benches in benches/; measurement
-code in lobe_charge/.
+Blocks: spice/lc_csa, lc_fb, lc_sf (together lc_core, the drawn core), lc_sh, lc_cmp, lc_ls,
+lc_bias, and the channel spice/lc_front.spice; the sequencer rtl/lc_seq.sv; the core's layout
+script layout/lc_core.py; benches in benches/; measurement code in lobe_charge/.
 
-## Results (schematic: hand-written transistor netlists with wire-load estimates; no layout yet)
+![lc_core layout](docs/img/lc_core_layout.png)
 
-Worst of the corners tt, slow_cold and fast_hot unless a corner is named; every figure is from
-`signoff run` in CI on a clean clone (2026-12-23), schematic. The full table, the curves and
-what is still open are in docs/datasheet.md.
+lc_core drawn by layout/lc_core.py (`make layout`: the kit's PCells placed and wired by hand with
+gdstk; fringe capacitors C1 and C2 as Metal2 to Metal4 fingers; 113 x 35 um), DRC and LVS clean
+and its row met (signoff/lc_core.toml: SIGNOFF PASS). Every channel bench simulates its
+extracted netlist; docs/extraction.md compares each metal estimate with its extracted value.
 
-| figure | value | limit | bench |
-|---|---|---|---|
-| high-gain conversion gain at the hold | 260 uV/e- (slow_cold) to 313 (fast_hot) | >= 150 | hg_gain |
-| low-gain INL, 0 to 40 keV | 0.047 % FS | <= 2 | lg_lin |
-| high-gain noise, CDS at 1 ms | 17.3 e- rms (fast_hot); 15.5 at tt | <= 20 (goal 10: missed) | noise |
-| supply step +-10 mV | 2.2 e- (slow_cold) | <= 20 | supply_step |
-| CSA phase margin, low gain / under reset | 86.6 / 50.5 deg | >= 55 / >= 45 | loop |
-| comparator auto-zero phase margin | 101.8 deg | >= 45 | cmp_az |
-| 5.9 and 22.2 keV events: misses | 0 at every corner and in 8 mismatch samples | 0 | accept |
-| worst event error against charge x gain | 0.64 % (fast_hot); 0.56 % worst of 8 mismatch samples | <= 3 % | accept |
-| event threshold spread, 20 mismatch samples | 2.6 e- sigma | goal 30 | cmp_thr |
-| 1 ms event window: false flags / late event error / drift | 0 / 1.2 % / -24.8 e- (fast_hot) | 0 / 3 % / +-30 e- | window |
-| capacitance corner crossed: misses / error / V_LG0 | 0 / 0.31 % / 0.80 V | 0 / 3 % / >= 0.65 V | lc_fringe: accept, hg_gain |
-| power, one event cycle at tt | 90.2 uW (analog 75.6, logic 14.5 with the sequencer as kit cells) | <= 120 | power |
-| sequencer: unknown outputs after reset | 0 | 0 | logic_reset (Icarus) |
+## Results
+
+Worst of the corners tt, slow_cold and fast_hot unless a corner is named. **Extracted**:
+`signoff run signoff/lobe_charge.toml` in CI on a clean clone (2026-12-23), lc_core from its
+extracted layout. **Schematic**: `make estimates` (crossings/estimates.toml, the same benches,
+outside CI, same day), lc_core's schematic with its drawn metal at the extracted values as the
+kit's cparasitic, which follows the capacitance corner (so the high gain spreads there and
+not in the extracted column, whose extraction is made once, at nominal). The full table, the
+curves and what is still open are in docs/datasheet.md.
+
+| figure | schematic | extracted | limit | bench |
+|---|---|---|---|---|
+| high-gain conversion gain at the hold (uV/e-) | 239 (slow_cold) to 292 | 263.9 (slow_cold) to 264.4 | >= 150 | hg_gain |
+| low-gain INL, 0 to 40 keV (% FS) | 0.46 | 0.37 | <= 2 | lg_lin |
+| high-gain noise, CDS at 1 ms (e- rms) | 10.75 (fast_hot); 9.7 at tt | 10.30 (fast_hot); 8.8 at tt | <= 20 (goal 10: missed at fast_hot) | noise |
+| supply step +-10 mV (e-) | 16.8 (slow_cold) | 16.2 (fast_hot) | <= 20 | supply_step |
+| CSA phase margin, low gain / under reset (deg) | 91.1 / 70.4 | 91.1 / 70.4 (1) | >= 55 / >= 45 | loop |
+| comparator auto-zero phase margin (deg) | 90.7 | 90.7 | >= 45 | cmp_az |
+| 5.9 and 22.2 keV events: misses | 0, and in 8 mismatch samples | 0, and in 8 mismatch samples | 0 | accept |
+| worst event error against charge x gain (%) | 0.10; 0.13 of 8 mismatch samples | 0.16; 0.17 of 8 mismatch samples | <= 3 | accept |
+| 30 and 40 keV in event mode: misses / error (%) | 0 / 0.16 | 0 / 0.21 | 0 / 3 | lg_evt |
+| photons on both sides of the auto-zero's end: misses / error (%) | 0 / 0.19 | 0 / 0.21 | 0 / 3 | az_edge |
+| event mode under VDDA steps and ramp: false flags / threshold shift (e- per 10 mV) | 0 / 11.9 | 0 / 11.6 | 0 / 20 | supply_evt |
+| event threshold spread, 20 mismatch samples (e- sigma) | 2.3 | 3.05 | goal 30 | cmp_thr |
+| 1 ms event window: false flags / late event error / drift | 0 / 0.66 % / -10.2 e- | 0 / 0.59 % / -8.6 e- | 0 / 3 % / +-30 e- | window |
+| power, one event cycle at tt (uW) | 72.0 | 70.5 (analog 55.7, logic 14.7 with the sequencer as kit cells) | <= 120 | power |
+| lc_core alone: high gain at SFO (uV/e-) | | 261.4 | >= 150 | core (signoff/lc_core.toml) |
+| capacitance corner crossed and ff 60 C 2.97 V: misses / error / V_LG0 / A0 | 0 / 0.12 % / 0.72 V / 68.4 dB | | 0 / 3 % / >= 0.65 V / >= 66 dB | lc_fringe (CI, schematic with the drawn metal) |
+| sequencer: unknown outputs after reset | 0 | | 0 | logic_reset (Icarus) |
+
+(1) The loop bench breaks the loop at OUT inside the core, so it builds lc_core from its
+sub-blocks with the drawn metal at its extracted values in both columns.
+
+`make estimates` ends SIGNOFF FAIL rather than OPEN only because signoff/pending keys its rows
+by the configuration's name: its failures are the same unbuilt model, logic and flow rows.
 
 Not built yet, and listed in signoff/pending: the real-number model, the logic's bench around
-the model and its OpenROAD flow, and the drawn core. Also listed there: the power bench takes
+the model and its OpenROAD flow, and their faults. Also listed there: the power bench takes
 about 10 minutes at tt, over the 2-minute aim for one bench at one corner
-(docs/notes/power-bench.md).
+(docs/notes/power-bench.md), and two 'tool:' items of signoff.
 
 ## Commands
 
     make sim     # one 5.9 keV and one 22.2 keV event through the channel at typical:
-                 # flag, gain and CDS of each (the accept bench, schematic)
+                 # flag, gain and CDS of each (the accept bench, extracted core)
     make check   # the tests: pytest, the sequencer's Icarus benches, then signoff run on
-                 # each configuration in signoff/
+                 # each configuration in signoff/ (the core's layout first), then
+                 # make metal-check (the schematic's metal against the extraction)
+    make layout  # build/gds/lc_core.gds (never committed) and docs/img/lc_core_layout.png
+    make crossings, make estimates   # outside CI: docs/crossings.md, the schematic column
 
 The project needs `signoff`, its sign-off tool, besides ngspice 45, Icarus Verilog, Yosys and
 the IHP SG13G2 kit under PDK_ROOT. `signoff run` ends in one verdict line; only SIGNOFF PASS is
@@ -61,7 +85,6 @@ CI (.ci/run) installs what it uses, builds the co-simulation and the synthesised
 source, runs `make check` and prints signoff/pending; the time it took is printed at its end and
 recorded below.
 
-CI time: 12 min 6 s and 12 min 53 s over the last two runs on a clean clone (8 cores,
-2026-12-23), after the channel benches dropped the clock's kit buffer
-(docs/notes/slow-channel-bench.md); 16 to 21 min over the three runs before. The power bench alone takes about 10 minutes of it, in parallel with the others; every
-other bench runs in about a minute or less at one corner.
+CI time: 11 min 49 s on a clean clone beside the shared folder with an empty HOME (8 cores,
+2026-12-23, the commit with the drawn core); 12 min 6 s and 12 min 53 s over the two runs
+before. The power bench alone takes about 10 minutes of it, in parallel with the others.

@@ -9,18 +9,18 @@ layout key); the CI run of the same commit is in the README.
 
 | id | finding | answered by | result now |
 |---|---|---|---|
-| R1 | a PMOS gain switch cannot pass V_LG0 | spice/lc_fb.spice: NMOS switch with a dummy on GSWB; accept prints x_err_mv | both events land within 0.43 % at tt, 0.35 % slow_cold, 0.64 % fast_hot (accept, CI); x follows OUT within 0.002 mV 1 us after GSW closes (x_err_mv) |
-| R2 | charge left on x by GSW eats the high-gain range | hg_gain and accept print v_lg0 and v_hg0; lc_fringe's row fringe_hg0_step | V_HG0 - V_LG0 = 47 mV at tt, 40 slow_cold, 60 fast_hot (hg_gain, CI), 54 and 40 mV with the capacitance corner crossed, after the dummy went to 0.4u (it was 101 mV at fast_hot with the SFO reservoir; docs/notes/gain-switch-dummy.md) |
+| R1 | a PMOS gain switch cannot pass V_LG0 | spice/lc_fb.spice: NMOS switch with a dummy on GSWB; accept prints x_err_mv | both events land within 0.05 / 0.16 / 0.04 % at tt / slow_cold / fast_hot (accept, CI, extracted); 30 and 40 keV within 0.21 % (lg_evt) |
+| R2 | charge left on x by GSW eats the high-gain range | hg_gain and accept print v_lg0 and v_hg0; lc_fringe's rows fringe_v_lg0 and fringe_hg0_step; the dummy clocked after the switch opens (F6) | V_HG0 - V_LG0 = 20.6 / 17.5 / 20.1 mV at tt / slow_cold / fast_hot (hg_gain, CI, extracted), 4 to 11 mV crossed (lc_fringe); V_LG0 0.80 to 1.13 V |
 | R3 | charge sign and size; COUT polarity | accept: current drawn out of DET into VDDA, charge printed from the source's integral, COUT through a kit buffer | q4_e = 6085 e- for 195 nA; both events flag at every corner |
 | R4 | fixed modes and the window; gain pulse sizes | rtl/lc_seq.sv win input; tests/rtl/lc_seq_tb.sv; gain pulses 600 and 2000 e- in accept and supply_step | fixed modes sample at a fixed count (lc_seq_tb, 0 failures); accept runs two channels with two live sequencers in two frames (14.55 us, 56 s at tt by `signoff sim`), each event against its own channel's small-pulse gain; every channel bench is under 15 us and about a minute at one corner |
 | R5 | AC benches without an operating point | benches/noise.sp and benches/loop.sp: a transient sets the level, a bench-only DC servo through a very large inductor holds it (open at every analysed frequency), op_error_mv fails the bench above 10 mV | op_error_mv under 0.005 mV at every corner (CI) |
 | R6 | next frame overwrote CRL before readout | hold state until rd in rtl/lc_seq.sv; lc_seq_tb checks no sampling switch closes between valid and rd | held in the RTL bench; accept reads each frame's levels in the hold state |
-| R7 | supply-step budget | supply_step: six channels in one frame, +10, -10 and 0 mV in each gain, two live sequencers (benches/lc_seq_live_pair.spice) | worst 2.2 e- (slow_cold), 20 e- allowed (CI) |
-| R8 | noise budget and input capacitance | noise bench (.noise with the servo; CDS weighting and the split from the per-source spectra in benches/noise_post.py) | 15.5 / 13.6 / 17.3 e- at tt / slow_cold / fast_hot (CI), after a 600 fF reservoir on SFO set the noise bandwidth; the mirrored bias reference is the largest source; the 10 e- goal is missed (docs/notes/hg-noise.md) |
-| R9 | d_cosim draws no power | benches/power.sp: the channel with build/lc_seq_syn.spice at transistor level, one event cycle | 90.2 uW at tt (analog 75.6, logic 14.5; CI), with gear integration and 0.2 ns clock edges; the earlier 81.2 uW came from trapezoidal integration, which under-read the logic 2.6x (against gear, damped trap and the kit's Liberty); the step still collapses at some clock edge with other settings, cause not found, and the run takes about 10 min (docs/notes/power-bench.md; signoff/pending) |
-| C1 | a 1 ms window lets DET, x and the comparator's node a drift by leakage | benches/window.sp: event mode with the product's 1 ms window (controls from the bench, since the live sequencer's clock makes 1 ms too slow), gmin 1e-18 S, a late 5.9 keV event; own rows window_misses, window_err, window_leak (+-30 e-) | fixed: no false flag at any corner; late event within 1.2 %; drift +7.4 / +7.0 / -24.8 e- at tt / slow_cold / fast_hot (CI) |
+| R7 | supply-step budget | supply_step: six channels in one frame, +10, -10 and 0 mV in each gain; it prints the extracted DET and x capacitance to VSS beside worst_e (benches/supply_step_post.py) | worst 16.2 e- (fast_hot), 20 allowed (CI, extracted); DET to VSS 0.104 fF extracted, over the 0.05 fF budget (Magic's fringe to the substrate through the well); x to VSS 1.02 fF, diluted by x's 4 x 4 um shield (27 -> 16 e-); the held levels' routes over VDDA (10 e- in low gain with them to VSS) |
+| R8 | noise budget and input capacitance | noise bench (.noise with the servo; CDS weighting and the split from the per-source spectra in benches/noise_post.py) | 8.8 / 7.6 / 10.3 e- at tt / slow_cold / fast_hot (CI, extracted); thermal_e 5.0 and flicker_e 7.0 at tt; the input device's flicker is the largest source (datasheet, Noise) |
+| R9 | d_cosim draws no power | benches/power.sp: the channel with build/lc_seq_syn.spice at transistor level, one event cycle | 70.5 uW at tt (analog 55.7, logic 14.7; CI), gear, 1 ns clock edges; the step collapse is explained and cured (F's power line below); about 10 min at tt (signoff/pending) |
+| C1 | a 1 ms window lets DET, x and the comparator's node a drift by leakage | benches/window.sp: event mode with the product's 1 ms window (controls from the bench, since the live sequencer's clock makes 1 ms too slow), gmin 1e-18 S, a late 5.9 keV event; own rows window_misses, window_err, window_leak (+-30 e-) | no false flag at any corner; late event within 0.6 %; drift +8.6 / +6.9 / -8.6 e- at tt / slow_cold / fast_hot (CI, extracted), after the reset switch went to its minimum width (was -22 e- at fast_hot) |
 | C2 | idle clock after SRL, SRH and AZ fall; THR/THL break-before-make; outputs straight from flip-flops | tests/rtl/lc_seq_tb.sv (Icarus, 305,894 checks, 0 failures); rtl/synth.tcl maps every output onto a flip-flop (docs/notes/seq-reset-high-flops.md) | held. In cmp_blk the comparator's COUT glitches in the 100 ns gap between THR opening and THL closing (the plate floats at the trip point); the sequencer ignores cout until two edges after arming, so the glitch is never sampled |
-| C3 | spread of the fringe capacitors C1, C2 (and the reset coupling) moves V_LG0 and V_HG0 | signoff/lc_fringe.toml: the kit's cap corner moves every cparasitic (C1, C2, the reset coupling, the wire loads: 0.9 at bcs, 1.1 at wcs), not the MIM alone; lc_fringe crosses it against the transistor extremes and runs accept, lg_lin and hg_gain with own rows | held: V_LG0 0.80 V (slow_cold_cbcs) and 1.01 V (fast_hot_cwcs), misses 0, errors 0.33 and 0.18 %, INL under 0.02 % FS (CI). The coupling half of the reset charge scales with the fringe too, so V_LG0 moves less than the case assumed |
+| C3 | spread of the fringe capacitors C1, C2 (and the reset coupling) moves V_LG0 and V_HG0 | signoff/lc_fringe.toml: the cap corner moves every cparasitic of spice/lc_core_est.spice (the drawn metal at its extracted values) and the MIMs; crossed against the transistor extremes, plus ff 60 C 2.97 V | held: V_LG0 0.72 / 1.08 / 0.74 V, misses 0, errors under 0.12 %, INL under 0.12 % FS, A0 68.4 dB at least (CI) |
 
 
 Review of the first cut and of the revised plan:
@@ -28,30 +28,30 @@ Review of the first cut and of the revised plan:
 | id | finding | answered by | result now |
 |---|---|---|---|
 | F1 | the benches biased at 1.24 uA (10 Mohm beside the 1 uA source) | benches/column.inc: a PMOS cascode mirror copies a 1 uA bench reference into IREF; every channel bench prints iref_ua; every row rerun | iref_ua 1.000 at every corner (hg_gain, accept, loop, noise, window, power, lg_lin, cmp_thr, supply_step); with the true 1 uA the noise rose to 17.6 to 21.3 e- (schematic) before the repair of P1 |
-| F2 | the CSA's NMOS load in triode, A0 55 dB | spice/lc_csa.spice: NMOS cascode w=36u l=1.5u (load W/L kept); loop prints a0_db and csa_vsat_min_mv | A0 67.7 / 68.9 / 69.1 dB (fast_hot / tt / slow_cold, schematic with the drawn metal), least Vds - Vdsat 92 mV; floor 0.44 to 0.50 V against V_LG0 0.93 to 1.09 V; 67.7 dB at the crossing ff, 2.97 V, 60 C (lc_fringe) (docs/notes/csa-load-triode.md) |
-| F3 | the trigger referred to ground | spice/lc_cmp.spice: PMOS first and second stages on VDDA, PMOS auto-zero switch, thresholds VDDA - d from the column (benches/thresholds.inc); benches/supply_evt.sp with own rows supply_evt_false_flags and supply_evt_thr_shift (<= 20 e-) | no false flag for +-10 mV steps and a +100 mV ramp at any corner; threshold shift 10.9 / 11.8 / 12.1 e- per 10 mV (tt / slow_cold / fast_hot) (docs/notes/cmp-vdda-reference.md) |
-| F4 | a 600 fF reservoir on SFO patched two causes | Cc 42 fF, Cth 10.6 fF (identical units); the noise cured where it arises (P1); SFO's MIM 96 fF (8 x 8 um) | cmp_thr's high threshold independent of history within 0.6 e- and node a stays above 1.6 V; noise at fast_hot 11.0 e-; the channel's MIM area is in the datasheet |
-| F5 | the window's drift left out of the line width | window bench (leak_e); the datasheet's noise table adds its rms over a uniform arrival, leak_e / sqrt(12) | drift +9.3 / +8.0 / -22.2 e- (tt / slow_cold / fast_hot), rms 2.7 / 2.3 / 6.4 e- |
-| F6 | the gain-switch dummy tuned to the GSW/GSWB skew | spice/lc_fb.spice: the dummy's gate dg rises only after GSW has fallen (as lc_cmp_az); sized by simulation (docs/notes/gain-switch-dummy.md) | V_HG0 - V_LG0 = 20 / 19 / 21 mV at slow_cold / tt / fast_hot, 16 to 23 mV over 8 mismatch samples at tt |
-| F7 | comments against the operating point | each block's header states what a named bench prints (lc_csa, lc_sf, lc_core, lc_fb, lc_front, lc_sh, lc_cmp, lc_bias) | read again for this commit; lc_sh states that no bench prints the hold's own time constant |
+| F2 | the CSA's NMOS load in triode, A0 55 dB | spice/lc_csa.spice: NMOS cascode w=36u l=1.5u (load W/L kept); loop prints a0_db and csa_vsat_min_mv | A0 70.2 / 69.2 / 70.7 dB (tt / slow_cold / fast_hot, loop in CI: schematic with the drawn metal), least Vds - Vdsat 92 mV; floor 0.44 to 0.50 V against V_LG0 0.80 to 1.13 V; 68.4 dB at least with the capacitance corner crossed and at ff, 2.97 V, 60 C (lc_fringe, CI) (docs/notes/csa-load-triode.md) |
+| F3 | the trigger referred to ground | spice/lc_cmp.spice: PMOS first and second stages on VDDA, PMOS auto-zero switch, thresholds VDDA - d from the column (benches/thresholds.inc); benches/supply_evt.sp with own rows supply_evt_false_flags and supply_evt_thr_shift (<= 20 e-) | no false flag for +-10 mV steps and a +100 mV ramp at any corner; threshold shift 11.6 / 10.9 / 11.5 e- per 10 mV (tt / slow_cold / fast_hot, CI, extracted) (docs/notes/cmp-vdda-reference.md) |
+| F4 | a 600 fF reservoir on SFO patched two causes | Cc 42 fF, Cth 10.6 fF (identical units); the noise cured where it arises (P1); SFO's MIM 96 fF (8 x 8 um) | cmp_thr's high threshold independent of history within 0.6 e- and node a stays above 1.6 V; noise at fast_hot 10.3 e- (CI); the channel's MIM area is in the datasheet |
+| F5 | the window's drift left out of the line width | window bench (leak_e); the datasheet's noise table adds its rms over a uniform arrival, leak_e / sqrt(12) | drift +8.6 / +6.9 / -8.6 e- (tt / slow_cold / fast_hot, CI), rms 2.5 / 2.0 / 2.5 e-; DET's junction leakage cut by the reset switch at minimum width (was -22.2 e- at fast_hot) |
+| F6 | the gain-switch dummy tuned to the GSW/GSWB skew | spice/lc_fb.spice: the dummy's gate dg rises only after GSW has fallen (as lc_cmp_az); sized by simulation (docs/notes/gain-switch-dummy.md) | V_HG0 - V_LG0 = 20.6 / 17.5 / 20.1 mV at tt / slow_cold / fast_hot (CI, extracted), 16 to 23 mV over 8 mismatch samples at tt (signoff sim, before the reset switch's last change) |
+| F7 | comments against the operating point | each block's header states what a named bench prints (lc_csa, lc_sf, lc_core, lc_fb, lc_front, lc_sh, lc_cmp, lc_bias) | rewritten with this commit's runs; lc_sh states that no bench prints the hold's own time constant; not read again by a second reader |
 | F8 | comparator benches driven by an ideal source | cmp_az, cmp_blk and cmp_thr drive the comparator from lc_sf with its real load | cmp_az margin 90.5 to 91.2 deg; cmp_thr thresholds as F9 |
-| F9 | thresholds fixed in volts spread with the gain | cmp_thr prints thr_lo_e and thr_hi_e at every corner; the budget is in the datasheet (corners, capacitance crossings, mismatch, supply) | event 272 / 254 / 262 e-, high 2177 / 2159 / 2165 e- (tt / slow_cold / fast_hot); 231 to 294 and 1957 to 2392 e- in the crossings; mismatch sigma 3.1 e- (event); they do not track the gain (open: a threshold injected as charge at DET) |
-| F10 | no event-mode bench above 22.2 keV | benches/lg_evt.sp: 30 and 40 keV in event mode, own rows lg_evt_misses and lg_evt_err | misses 0, errors 0.22 % (slow_cold) and 0.08 % (fast_hot) at most |
-| F11 | a photon between SRH's end and arming never flagged | rtl/lc_seq.sv: AZ 21..37, SRH 31..36, one edge before AZ opens; tests/rtl/lc_seq_tb.sv checks the new table; benches/az_edge.sp (photons on both sides of the edge, own rows); cmp_thr with SRH inside AZ | 305,892 RTL checks, 0 failures; az_edge misses 0, CDS within 0.3 %; a photon in the last cycle before arming may also flag by its unsettled part (docs/notes/az-edge-settling.md) |
+| F9 | thresholds fixed in volts spread with the gain | cmp_thr prints thr_lo_e and thr_hi_e at every corner; the budget is in the datasheet (corners, capacitance crossings, mismatch, supply) | event 272 / 254 / 261 e-, high 2173 / 2155 / 2160 e- (tt / slow_cold / fast_hot, signoff sim, extracted); 231 to 294 and 1957 to 2392 e- in the crossings; mismatch sigma 3.05 e- (event, CI); they do not track the gain (open: a threshold injected as charge at DET) |
+| F10 | no event-mode bench above 22.2 keV | benches/lg_evt.sp: 30 and 40 keV in event mode, own rows lg_evt_misses and lg_evt_err | misses 0, errors 0.04 / 0.21 / 0.08 % (CI, extracted) |
+| F11 | a photon between SRH's end and arming never flagged | rtl/lc_seq.sv: AZ 21..37, SRH 31..36, one edge before AZ opens; tests/rtl/lc_seq_tb.sv checks the new table; benches/az_edge.sp (photons on both sides of the edge, own rows); cmp_thr with SRH inside AZ | 305,892 RTL checks, 0 failures; az_edge misses 0, CDS within 0.21 % (CI, extracted); a photon in the last cycle before arming may also flag by its unsettled part (docs/notes/az-edge-settling.md) |
 | power | the step collapse at a clock edge | docs/notes/power-bench.md: a Newton failure across a kit buffer's switching ends in NaN, and ngspice retries OSDI devices from that NaN; breakpoints along each 1 ns source edge | runs with 1 ns edges and the event at 4.23 us, and after the sequencer's netlist changed (284 cells); about 10 min at tt (signoff/pending) |
-| P1 | F1, F2 and F4 together push the noise over 20 e- | noise split by device (the noise bench's per-source spectra); lc_bias samples the CSA load's bias (VBNS) while the reset is on, so the mirrored reference and column noise fall out of the CDS; 150 fF on OUT | 8.8 / 7.6 / 11.0 e- (tt / slow_cold / fast_hot), the stretch goal of 10 e- met at tt and slow_cold only; largest source: the input device's flicker (docs/notes/mirrored-bias-noise.md) |
+| P1 | F1, F2 and F4 together push the noise over 20 e- | noise split by device (the noise bench's per-source spectra); lc_bias samples the CSA load's bias (VBNS) while the reset is on, so the mirrored reference and column noise fall out of the CDS; 150 fF on OUT | 8.8 / 7.6 / 10.3 e- (tt / slow_cold / fast_hot, CI, extracted), the stretch goal of 10 e- met at tt and slow_cold only; largest source: the input device's flicker (docs/notes/mirrored-bias-noise.md) |
 | P2 | "within a cycle" and the idle cycle cannot both hold | the cycle table of F11; az_edge's truth: a photon between SRH and AZ opening is in the CDS, one after AZ opens is flagged with its full charge | as F11; the logic bench around the model is the next stage's |
 | P3 | signoff extracts once, at nominal | signoff/pending 'tool:' row extraction-nominal; spice/lc_core_est.spice carries the extracted values, `make metal-check` compares them (in CI); lc_fringe and the crossings apply the cap corner to them | 26 of 26 values within 2 % (docs/extraction.md) |
 | P4 | a model fed its compared gains cannot miss | the next stage (the model) | not built here (signoff/pending: model-bench) |
 | P5 | a shield's missing via passes DRC and LVS | the layout fault tests/faults/lc_core_lvs_dummy_on_out.patch (the dummy's source on OUT), fails = "lvs" in signoff/lc_core.toml | caught by LVS |
-| X1 | crossings: V_LG0 0.57 V and A0 62.9 dB at ff, 2.97 V, 60 C | reset coupling 0.79 -> 0.67 fF; the case kept as lc_fringe's corner ff_hot_lov | 0.70 V and 67.7 dB (docs/crossings.md) |
+| X1 | crossings: V_LG0 0.57 V and A0 62.9 dB at ff, 2.97 V, 60 C | reset coupling 0.79 -> 0.67 fF (then 0.94 fF with the reset switch at minimum width); the case kept as lc_fringe's corner ff_hot_lov | 0.745 V and 68.4 dB (lc_fringe, CI; docs/crossings.md) |
 
 Found while building the benches (not in either review):
 
 | id | finding | answered by | result now |
 |---|---|---|---|
-| N1 | the THH plate's 2.2 V step pulled the bare SFO to 0.8 V and the comparator's node a to -0.5 V; its junctions conducted and moved the high threshold with the history | cmp_thr; 600 fF MIM reservoir on SFO (spice/lc_sf.spice) | high threshold 2205 / 2405 / 2003 e- (target 2192), node a stays above ground (docs/notes/cmp-high-threshold-step.md) |
-| N2 | the input device runs at gm/ID 4.8 (12.6 uA), not the planned moderate inversion | noise bench operating point | comment corrected in spice/lc_csa.spice; a wider device is open (noise goal) |
-| N3 | the CSA's own DC gain is 54.5 to 59.4 dB at V_LG0 (loop bench, a0_lg_db), under the plan's 66 dB (2000) budget | accept (gain from 600 e- against 5.9 keV) and lg_lin | the purpose of the budget holds: event errors 0.35 to 0.64 %, INL under 0.05 % FS (CI); the budget itself is missed and stays open |
+| N1 | the THH plate's 2.2 V step pulled the bare SFO to 0.8 V and the comparator's node a to -0.5 V; its junctions conducted and moved the high threshold with the history | cmp_thr; the comparator's coupling capacitors cut to 42 and 10.6 fF and referred to VDDA (F3, F4); SFO's reservoir 96 fF | high threshold 2173 / 2155 / 2160 e-, within 0.1 e- of the empty channel's after an event; node a stays above 1.6 V |
+| N2 | the input device runs at gm/ID 4.8 (12.6 uA), not the planned moderate inversion | noise bench operating point | gm/ID 5.2 at 10.5 uA (loop bench's op); its flicker is the largest noise term (7 e-) |
+| N3 | the CSA's own DC gain is 54.5 to 59.4 dB at V_LG0 (loop bench, a0_lg_db), under the plan's 66 dB (2000) budget | F2: the wide, long NMOS cascode | A0 67.7 to 69.1 dB (loop, CI), budget met |
 | N4 | the live sequencer's clock entered through a kit buffer that switched every 50 ns and set the time step where the channel was quiet: channel benches of 1 to 2 minutes at one corner, accept (29 us) about 2 to 4 | benches/lc_seq_live.spice and lc_seq_live_pair.spice: the bridge reads the clock pin, loaded by the buffer's 2.3 fF input and its route; accept in two channels and two frames | hg_gain 64 -> 27 s, accept 123 -> 56 s, supply_step 124 -> 51 s at tt, figures within 0.06 % (docs/notes/slow-channel-bench.md) |
 | N5 | trapezoidal integration in the power bench under-read the logic's energy by 2.6x and scattered 6x with the tolerances | benches/power.sp with gear; hand runs of the deck with damped trap and gear; the kit's Liberty clock power | logic 14.5 uW (CI), damped trap 14.2, Liberty about 13 for the clocking alone; total 90.2 uW against 120 (docs/notes/power-bench.md) |
