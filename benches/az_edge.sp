@@ -25,54 +25,12 @@ az_edge: photons on both sides of the auto-zero's end, in event mode (SRH opens 
 * channel's high gain, the worse), erra_pct, errb_pct, hga_uv_e, hgb_uv_e, fla_early (A's flag
 * just before its second photon: 1 if the first photon's unsettled part flagged it), iref_ua.
 .param win=8
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/lc_front.spice
-.include $ROOT/benches/column.inc
-.include $ROOT/benches/bench_chan.inc
-.include $ROOT/benches/lc_seq_live_pair.spice
-.include $ROOT/benches/thresholds.inc
-vvdda vdda 0 {vdd}
-vvddl vddl 0 {vddl}
-* thresholds, shared by both channels (one source each, VDDA - d, benches/thresholds.inc,
-* through 10 kohm, as the column)
-vtr vdda tr0 {d_r}
-rtr tr0 vthr 10k
-ctr vthr 0 50f
-vtl vdda tl0 {d_l}
-rtl tl0 vthl 10k
-ctl vthl 0 50f
-vth vdda th0 {d_h}
-rth th0 vthh 10k
-cth vthh 0 50f
-* clock, reset and modes through 1 kohm; rd stays low (the hold keeps the samples until read)
-vclk clk_s 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
-rclk clk_s clk 1k
-vrstn rstn_s 0 pwl(0 0 0.2u 0 0.201u {vddl} 6.8u {vddl} 6.801u 0 7.0u 0 7.001u {vddl})
-rrstn rstn_s rstn 1k
-vrd rd_s 0 0
-rrd rd_s rd 1k
-* A and B: 01 then 00 (changed at 6.9 us, while rst_n is low)
-vm0 m0_s 0 pwl(0 {vddl} 6.9u {vddl} 6.901u 0)
-vlo lo_s 0 0
-rm1a lo_s m1a 1k
-rm0a m0_s m0a 1k
-rm1b lo_s m1b 1k
-rm0b m0_s m0b 1k
-xseq vddl 0 clk rstn rd couta coutb m1a m0a m1b m0b
-+ rsta gswa srla srha ssa aza thra thla thha flaga gaina valida
-+ rstb gswb srlb srhb ssb azb thrb thlb thhb flagb gainb validb
-+ lc_seq_live_pair win={win}
-xa vdda vddl 0 deta vthr vthl vthh rsta gswa srla srha ssa aza thra thla thha couta
-+ hrla hrha hsa bench_chan
-xb vdda vddl 0 detb vthr vthl vthh rstb gswb srlb srhb ssb azb thrb thlb thhb coutb
-+ hrlb hrhb hsb bench_chan
-* the logic's outputs FLAG GAIN VALID to the readout: 5 fF of wire each
-xwfa flaga 0 cparasitic c=5f
-xwga gaina 0 cparasitic c=5f
-xwva valida 0 cparasitic c=5f
-xwfb flagb 0 cparasitic c=5f
-xwgb gainb 0 cparasitic c=5f
-xwvb validb 0 cparasitic c=5f
+.include $ROOT/benches/pair.inc
+* modes: A and B 01 then 00 (changed at 6.9 us, while rst_n is low)
+vm1a m1a_s 0 0
+vm0a m0a_s 0 pwl(0 {vddl} 6.9u {vddl} 6.901u 0)
+vm1b m1b_s 0 0
+vm0b m0b_s 0 pwl(0 {vddl} 6.9u {vddl} 6.901u 0)
 * frame 1, edge 43: 4.4505 us (600 e- each: 19.22 nA for 5 ns at half height)
 * frame 2: A 600 e- at edge 36.05 (10.5555 us) and 1000 e- (32.04 nA) at edge 44.5 (11.4005 us);
 * B 1617 e- (51.81 nA) at edge 37.5 (10.7005 us)

@@ -18,54 +18,12 @@ lg_evt: event mode above the high gain's range: 30 and 40 keV events, each again
 * against its charge times its own channel's low gain), lga_uv_e, lgb_uv_e, cds30_mv,
 * cds40_mv, out_max_v (A's highest OUT in frame 2: how far the high gain ran), iref_ua.
 .param win=8
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/spice/lc_front.spice
-.include $ROOT/benches/column.inc
-.include $ROOT/benches/bench_chan.inc
-.include $ROOT/benches/lc_seq_live_pair.spice
-.include $ROOT/benches/thresholds.inc
-vvdda vdda 0 {vdd}
-vvddl vddl 0 {vddl}
-* thresholds, shared by both channels (one source each, VDDA - d, benches/thresholds.inc,
-* through 10 kohm, as the column)
-vtr vdda tr0 {d_r}
-rtr tr0 vthr 10k
-ctr vthr 0 50f
-vtl vdda tl0 {d_l}
-rtl tl0 vthl 10k
-ctl vthl 0 50f
-vth vdda th0 {d_h}
-rth th0 vthh 10k
-cth vthh 0 50f
-* clock, reset and modes through 1 kohm; rd stays low (the hold keeps the samples until read)
-vclk clk_s 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
-rclk clk_s clk 1k
-vrstn rstn_s 0 pwl(0 0 0.2u 0 0.201u {vddl} 6.8u {vddl} 6.801u 0 7.0u 0 7.001u {vddl})
-rrstn rstn_s rstn 1k
-vrd rd_s 0 0
-rrd rd_s rd 1k
-* A and B: 10 then 00 (changed at 6.9 us, while rst_n is low)
-vm1 m1_s 0 pwl(0 {vddl} 6.9u {vddl} 6.901u 0)
-vlo lo_s 0 0
-rm1a m1_s m1a 1k
-rm0a lo_s m0a 1k
-rm1b m1_s m1b 1k
-rm0b lo_s m0b 1k
-xseq vddl 0 clk rstn rd couta coutb m1a m0a m1b m0b
-+ rsta gswa srla srha ssa aza thra thla thha flaga gaina valida
-+ rstb gswb srlb srhb ssb azb thrb thlb thhb flagb gainb validb
-+ lc_seq_live_pair win={win}
-xa vdda vddl 0 deta vthr vthl vthh rsta gswa srla srha ssa aza thra thla thha couta
-+ hrla hrha hsa bench_chan
-xb vdda vddl 0 detb vthr vthl vthh rstb gswb srlb srhb ssb azb thrb thlb thhb coutb
-+ hrlb hrhb hsb bench_chan
-* the logic's outputs FLAG GAIN VALID to the readout: 5 fF of wire each
-xwfa flaga 0 cparasitic c=5f
-xwga gaina 0 cparasitic c=5f
-xwva valida 0 cparasitic c=5f
-xwfb flagb 0 cparasitic c=5f
-xwgb gainb 0 cparasitic c=5f
-xwvb validb 0 cparasitic c=5f
+.include $ROOT/benches/pair.inc
+* modes: A and B 10 then 00 (changed at 6.9 us, while rst_n is low)
+vm1a m1a_s 0 pwl(0 {vddl} 6.9u {vddl} 6.901u 0)
+vm0a m0a_s 0 0
+vm1b m1b_s 0 pwl(0 {vddl} 6.9u {vddl} 6.901u 0)
+vm0b m0b_s 0 0
 * frame 1, edge 43: 4.4505 us (2000 e- each); frame 2, edge 42.5: 11.2005 us
 * (A 30 keV = 8219 e-: 263.3 nA; B 40 keV = 10959 e-: 351.1 nA, 5 ns at half height)
 ideta deta vdda pwl(0 0 4.45u 0 4.451u 64.09n 4.455u 64.09n 4.456u 0
