@@ -25,15 +25,7 @@ cdet det vdda 4f
 * bias current
 xcol vdda 0 iref col_iref
 * thresholds: VDDA - d (benches/thresholds.inc)
-vtr vdda tr0 {d_r}
-rtr tr0 vthr 10k
-ctr vthr 0 50f
-vtl vdda tl0 {d_l}
-rtl tl0 vthl 10k
-ctl vthl 0 50f
-vth vdda th0 {d_h}
-rth th0 vthh 10k
-cth vthh 0 50f
+xthr vdda 0 vthr vthl vthh col_thr
 * clock and reset of the logic
 vclk clk_s 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
 rclk clk_s clk 1k

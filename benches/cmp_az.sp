@@ -46,15 +46,7 @@ xwhrl hrl 0 cparasitic c=5f
 xwhrh hrh 0 cparasitic c=5f
 xwhs hs 0 cparasitic c=5f
 * thresholds: VDDA - d through 10 kohm with 50 fF of line each
-vtr vdda tr0 {d_r}
-rtr tr0 vthr 10k
-ctr vthr 0 50f
-vtl vdda tl0 {d_l}
-rtl tl0 vthl 10k
-ctl vthl 0 50f
-vth vdda th0 {d_h}
-rth th0 vthh 10k
-cth vthh 0 50f
+xthr vdda 0 vthr vthl vthh col_thr
 * controls, 1.2 V logic through 1 kohm into the level shifters (1 = switch closed): AZ and THR
 * closed, SRH altered per load, the others open
 vazi azs 0 {vddl}

@@ -65,15 +65,7 @@ xwhrl hrl 0 cparasitic c=5f
 xwhrh hrh 0 cparasitic c=5f
 xwhs hs 0 cparasitic c=5f
 * thresholds: VDDA - d through 10 kohm with 50 fF of line each
-vtr vdda tr0 {d_r}
-rtr tr0 vthr 10k
-ctr vthr 0 50f
-vtl vdda tl0 {d_l}
-rtl tl0 vthl 10k
-ctl vthl 0 50f
-vth vdda th0 {d_h}
-rth th0 vthh 10k
-cth vthh 0 50f
+xthr vdda 0 vthr vthl vthh col_thr
 * controls: 1.2 V sources with 1 ns edges, 1 kohm, kit buffer, level shifter
 .param hi={vddl}
 vazs azs 0 pwl(0 0 0.3u 0 0.301u {hi} 1.9u {hi} 1.901u 0 8.4u 0 8.401u {hi} 9.4u {hi} 9.401u 0

@@ -99,15 +99,7 @@ xcwc COUT VSS cparasitic c=3f
 vvdda vdda 0 {vdd}
 vvddl vddl 0 {vddl}
 * thresholds: VDDA - d through 10 kohm with 50 fF of line each
-vtr vdda tr0 {d_r}
-rtr tr0 vthr 10k
-ctr vthr 0 50f
-vtl vdda tl0 {d_l}
-rtl tl0 vthl 10k
-ctl vthl 0 50f
-vth vdda th0 {d_h}
-rth th0 vthh 10k
-cth vthh 0 50f
+xthr vdda 0 vthr vthl vthh col_thr
 
 * controls: 1.2 V PWL, 1 ns edges (1 = switch closed)
 .param hi={vddl}

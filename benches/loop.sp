@@ -63,15 +63,7 @@ xcol vdda 0 iref col_iref
 xbias vdda 0 iref rst_h vbn vbns vcn vcp vbp lc_bias
 cdet det vdda 4f
 * thresholds VDDA - d (benches/thresholds.inc) through 10 kohm, 50 fF of line each
-vtr vdda tr0 {d_r}
-rtr tr0 vthr 10k
-ctr vthr 0 50f
-vtl vdda tl0 {d_l}
-rtl tl0 vthl 10k
-ctl vthl 0 50f
-vth vdda th0 {d_h}
-rth th0 vthh 10k
-cth vthh 0 50f
+xthr vdda 0 vthr vthl vthh col_thr
 
 * controls, 1.2 V logic through 1 kohm into the level shifters (1 = switch closed).
 * RST: the transient uses the pwl (on, released at 0.5 us); .op and .ac use the dc value,

@@ -60,15 +60,7 @@ cdet det vdda 4f
 * bias current of the column
 xcol vdda 0 iref col_iref
 * thresholds VDDA - d (benches/thresholds.inc) through 10 kohm, 50 fF of line
-vtr vdda tr0 {d_r}
-rtr tr0 vthr 10k
-ctr vthr 0 50f
-vtl vdda tl0 {d_l}
-rtl tl0 vthl 10k
-ctl vthl 0 50f
-vth vdda th0 {d_h}
-rth th0 vthh 10k
-cth vthh 0 50f
+xthr vdda 0 vthr vthl vthh col_thr
 * controls at 1.2 V logic levels; dc = the level at the integration point (used by op, noise, ac)
 vcrst rst_s 0 dc 0 pwl(0 {vddl} 0.7u {vddl} 0.701u 0)
 vcgsw gsw_s 0 dc 0 pwl(0 {vddl} 1.8u {vddl} 1.801u 0)

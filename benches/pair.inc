@@ -20,15 +20,7 @@
 .include $ROOT/benches/thresholds.inc
 vvdda vdda 0 {vdd}
 vvddl vddl 0 {vddl}
-vtr vdda tr0 {d_r}
-rtr tr0 vthr 10k
-ctr vthr 0 50f
-vtl vdda tl0 {d_l}
-rtl tl0 vthl 10k
-ctl vthl 0 50f
-vth vdda th0 {d_h}
-rth th0 vthh 10k
-cth vthh 0 50f
+xthr vdda 0 vthr vthl vthh col_thr
 vclk clk_s 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
 rclk clk_s clk 1k
 vrstn rstn_s 0 pwl(0 0 0.2u 0 0.201u {vddl} 6.8u {vddl} 6.801u 0 7.0u 0 7.001u {vddl})

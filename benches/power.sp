@@ -36,15 +36,7 @@ vvddcol vddcol 0 {vdd}
 xcol vddcol 0 iref col_iref
 * thresholds from the column, VDDA - d (benches/thresholds.inc) on the column's supply, through
 * 10 kohm, 50 fF of line
-vtr vddcol tr0 {d_r}
-rtr tr0 vthr 10k
-ctr vthr 0 50f
-vtl vddcol tl0 {d_l}
-rtl tl0 vthl 10k
-ctl vthl 0 50f
-vth vddcol th0 {d_h}
-rth th0 vthh 10k
-cth vthh 0 50f
+xthr vddcol 0 vthr vthl vthh col_thr
 * clock 10 MHz, 1 ns edges, reset released at 200 ns, rd high from 300 ns, each through 1 kohm.
 * Each 1 ns edge is written as four equal, collinear PWL segments: the same straight ramp, but
 * ngspice puts a breakpoint at every vertex and, after each, restarts at first order with a

@@ -53,42 +53,10 @@ vdp vdp 0 pwl(0 {vdd} 4.3u {vdd} 4.4u {vdd+0.01})
 vdm vdm 0 pwl(0 {vdd} 4.3u {vdd} 4.4u {vdd-0.01})
 vdr vdr 0 pwl(0 {vdd} 4.3u {vdd} 10.3u {vdd+0.1})
 * thresholds of each channel: VDDA - d through 10 kohm with 50 fF of line
-vtrz vdz trz0 {d_r}
-rtrz trz0 vtrz 10k
-ctrz vtrz 0 50f
-vtlz vdz tlz0 {d_l}
-rtlz tlz0 vtlz 10k
-ctlz vtlz 0 50f
-vthz vdz thz0 {d_h}
-rthz thz0 vthz 10k
-cthz vthz 0 50f
-vtrp vdp trp0 {d_r}
-rtrp trp0 vtrp 10k
-ctrp vtrp 0 50f
-vtlp vdp tlp0 {d_l}
-rtlp tlp0 vtlp 10k
-ctlp vtlp 0 50f
-vthp vdp thp0 {d_h}
-rthp thp0 vthp 10k
-cthp vthp 0 50f
-vtrm vdm trm0 {d_r}
-rtrm trm0 vtrm 10k
-ctrm vtrm 0 50f
-vtlm vdm tlm0 {d_l}
-rtlm tlm0 vtlm 10k
-ctlm vtlm 0 50f
-vthm vdm thm0 {d_h}
-rthm thm0 vthm 10k
-cthm vthm 0 50f
-vtrr vdr trr0 {d_r}
-rtrr trr0 vtrr 10k
-ctrr vtrr 0 50f
-vtlr vdr tlr0 {d_l}
-rtlr tlr0 vtlr 10k
-ctlr vtlr 0 50f
-vthr vdr thr0 {d_h}
-rthr thr0 vthr 10k
-cthr vthr 0 50f
+xthrz vdz 0 vtrz vtlz vthz col_thr
+xthrp vdp 0 vtrp vtlp vthp col_thr
+xthrm vdm 0 vtrm vtlm vthm col_thr
+xthrr vdr 0 vtrr vtlr vthr col_thr
 * clock and reset through 1 kohm; rd stays low (the hold keeps the samples and THH)
 vclk clk_s 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
 rclk clk_s clk 1k

@@ -33,15 +33,7 @@ vvddl vddl 0 {vddl}
 * VDDA - d (benches/thresholds.inc) from the unstepped VDDA of the z channels; the fixed modes
 * sample whatever COUT does, so a threshold that does not follow a p or m channel's step does
 * not enter the figure
-vtr vdhz tr0 {d_r}
-rtr tr0 vthr 10k
-ctr vthr 0 50f
-vtl vdhz tl0 {d_l}
-rtl tl0 vthl 10k
-ctl vthl 0 50f
-vth vdhz th0 {d_h}
-rth th0 vthh 10k
-cth vthh 0 50f
+xthr vdhz 0 vthr vthl vthh col_thr
 * clock and reset through 1 kohm; rd stays low (the hold keeps the samples)
 vclk clk_s 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
 rclk clk_s clk 1k

@@ -1,8 +1,9 @@
 * Bench thresholds of the comparator lc_cmp: the offsets of the threshold mux inputs below VDDA.
 * The column gives each threshold as VDDA minus an offset, VTHx = VDDA - d_x, so that the
 * thresholds move with VDDA as the comparator's stage 1 (source on VDDA) and the signal do. In
-* the benches each threshold source returns to the bench's VDDA node:
-*     vtr vdda tr0 {d_r}   then 10 kohm and 50 fF of line to the channel's VTHR (VTHL, VTHH alike)
+* the benches each threshold source returns to the bench's VDDA node, through 10 kohm and 50 fF
+* of line to the channel's VTHR (VTHL, VTHH alike): subcircuit col_thr below, one instance for
+* each set of thresholds (xthr VDDA VSS VTHR VTHL VTHH col_thr).
 * The comparator flips when SFO has risen by k * (VTHR - VTHx) = k * (d_x - d_r), k = Cth/Cc =
 * 1/4 by the unit capacitors, plus the part of the auto-zero switch's charge that is left on its
 * node a (a few mV at a, on the no-flag side), which the offsets below include.
@@ -17,3 +18,16 @@
 * The thresholds are fixed in volts: in electrons they follow the channel's high gain, which
 * spreads about +-10 % over the corners (benches/cmp_thr.sp prints both at every corner).
 .param d_r=0.3 d_l=0.542 d_h=2.503
+* The column's three threshold sources for one channel (or a set of channels on one VDDA):
+* VDDA minus each offset, through 10 kohm, with 50 fF of line on the threshold node.
+.subckt col_thr VDDA VSS VTHR VTHL VTHH
+vtr VDDA tr0 {d_r}
+rtr tr0 VTHR 10k
+ctr VTHR VSS 50f
+vtl VDDA tl0 {d_l}
+rtl tl0 VTHL 10k
+ctl VTHL VSS 50f
+vth VDDA th0 {d_h}
+rth th0 VTHH 10k
+cth VTHH VSS 50f
+.ends col_thr

@@ -29,15 +29,7 @@ vvddl vddl 0 {vddl}
 cdet det vdda 4f
 xcol vdda 0 iref col_iref
 * thresholds: VDDA - d (benches/thresholds.inc) through 10 kohm, 50 fF of line
-vtr vdda tr0 {d_r}
-rtr tr0 vthr 10k
-ctr vthr 0 50f
-vtl vdda tl0 {d_l}
-rtl tl0 vthl 10k
-ctl vthl 0 50f
-vth vdda th0 {d_h}
-rth th0 vthh 10k
-cth vthh 0 50f
+xthr vdda 0 vthr vthl vthh col_thr
 .param hi={vddl}
 * the controls (1 = switch closed), times in us; frame B starts at 7.3 us. Frame A's reset is
 * held 2 us from power-up: the 1 uA reference charges the CSA load's held bias (about 0.6 pF on
