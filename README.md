@@ -85,6 +85,6 @@ CI (.ci/run) installs what it uses, builds the co-simulation and the synthesised
 source, runs `make check` and prints signoff/pending; the time it took is printed at its end and
 recorded below.
 
-CI time: 13 min 36 s and 11 min 49 s over the last two runs on a clean clone beside the shared
-folder with an empty HOME (8 cores, 2026-12-23, with the drawn core; the figures above are
-the same in both); 12 min 6 s and 12 min 53 s over the two runs before. The power bench alone takes about 10 minutes of it, in parallel with the others.
+CI time: 15 min 13 s, 13 min 36 s and 11 min 49 s over the last three runs on a clean clone
+beside the shared folder with an empty HOME (8 cores, 2026-12-23, with the drawn core; the
+figures above are the same in all three); 12 min 6 s and 12 min 53 s over the two runs before. The power bench alone takes about 10 minutes of it, in parallel with the others.

@@ -6,7 +6,7 @@ one of two gains; the in-pixel two-threshold chopper comparator picks the gain f
 
 Where the figures come from:
 - **extracted**: `signoff run signoff/lobe_charge.toml` in CI on a clean clone (2026-12-23,
-  CI runs of 11 min 49 s and 13 min 36 s with the same figures), in which lc_core (the charge
+  CI runs of 11 min 49 s, 13 min 36 s and 15 min 13 s with the same figures), in which lc_core (the charge
   amplifier, its feedback network and the follower) is simulated from its drawn and extracted
   layout (layout/lc_core.py, Magic capacitance extraction at nominal) and the other blocks
   from their hand-written transistor netlists with wire-load estimates;
