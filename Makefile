@@ -131,6 +131,14 @@ docs/img/lc_core_layout.png: layout/lc_core.py
 crossings: rtl
 	signoff run crossings/crossings.toml
 
+# Sweeps for the datasheet (outside CI): hg_gain at tt over temperature and over VDDA, extracted
+# core, no mismatch; results in build/sweeps/{temp,vdd}/spec/hg_gain/*/run.log, drawn with the CI
+# run's corners by docs/plots.py (docs/img/gain_sweep.png); docs/datasheet.md records them.
+.PHONY: sweeps
+sweeps: rtl build/gds/lc_core.gds
+	signoff sim signoff/lobe_charge.toml hg_gain --corner tt --samples 0 --at temp=-40,0,27,60 -j 2 --out build/sweeps/temp
+	signoff sim signoff/lobe_charge.toml hg_gain --corner tt --samples 0 --at vdd=2.97,3.135,3.3,3.465,3.63 -j 2 --out build/sweeps/vdd
+
 # The schematic's metal estimates (spice/lc_core_est.spice) against the extracted layout, value by
 # value (lobe_charge/metal.py): the capacitance corner then moves the drawn values.
 .PHONY: metal-check estimates
