@@ -22,7 +22,7 @@ SEQ_PORTS := clk rst_n mode win rd cout rst gsw srl srh ss az thr thl thh flag g
 
 all: rtl
 
-rtl: build/lc_seq_cosim.vvp build/lc_seq_cosim2.vvp build/lc_seq_syn.spice
+rtl: build/lc_seq_cosim.vvp build/lc_seq_cosim2.vvp build/lc_seq_syn.spice build/lc_seq_route.spice
 
 build:
 	mkdir -p build
@@ -38,6 +38,28 @@ build/lc_seq_syn.json build/lc_seq_syn.v build/lc_seq_syn.stat &: rtl/lc_seq.sv 
 
 build/lc_seq_syn.spice: build/lc_seq_syn.json rtl/json2spice.py
 	python3 rtl/json2spice.py $< $(KIT_SPICE) lc_seq lc_seq_syn "$(SEQ_PORTS)" $@
+
+# The sequencer through the kit's stock OpenROAD flow (flow/config.mk, flow/lc_seq.sdc):
+# flow/run.sh places, routes and times lc_seq into build/flow/ when rtl/lc_seq.sv or flow/
+# changed (under 2 minutes on 2 cores); flow/figures.py then prints route_violations, the worst
+# setup and hold slack at the slow and fast corners, cells, area_um2 and utilisation, and fails
+# on any missing or unread report. build/lc_seq_route.spice is the routed netlist as kit cells
+# with each net's extracted capacitance (flow/route2spice.py), the same subcircuit and ports as
+# build/lc_seq_syn.spice: the power bench simulates it (benches/lc_seq_gates.spice);
+# docs/img/lc_seq_layout.png is its picture.
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/lc_seq/base
+.PHONY: flow-check
+build/flow/status: rtl/lc_seq.sv flow/config.mk flow/lc_seq.sdc flow/run.sh $(wildcard flow/*.tcl) | build
+	sh flow/run.sh build/flow
+flow-check: build/flow/status
+	python3 flow/figures.py build/flow
+build/lc_seq_route.spice: build/flow/status flow/route2spice.py
+	python3 flow/route2spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $(FLOW_RESULTS)/6_final.def \
+	  $(KIT_SPICE) lc_seq lc_seq_syn "$(SEQ_PORTS)" $@
+docs/img/lc_seq_layout.png: build/flow/status flow/picture.py
+	$(PYTHON_EXE) flow/picture.py $(FLOW_RESULTS)/6_final.gds $@
 
 # Icarus benches: each prints its counts and exits non-zero ($fatal) on a failure.
 build/lc_seq_tb.vvp: rtl/lc_seq.sv tests/rtl/lc_seq_tb.sv | build
@@ -62,7 +84,7 @@ gls-test: build/lc_seq_tb_gates.vvp build/lc_seq_reset_tb_gates.vvp
 # Plain ngspice runs, as signoff does them: $ROOT made the project's folder, and the
 # co-simulation file linked into the run folder (ngspice lowers the case of sim_args).
 # The run fails if ngspice fails, if a figure is missing, or if seq_errors is not 0.
-build/%/run.log: benches/%.sp benches/lc_seq_live.spice benches/lc_seq_gates.spice build/lc_seq_cosim.vvp build/lc_seq_syn.spice
+build/%/run.log: benches/%.sp benches/lc_seq_live.spice benches/lc_seq_gates.spice build/lc_seq_cosim.vvp build/lc_seq_route.spice
 	rm -rf build/$* && mkdir -p build/$*
 	cp $(SPICEINIT) build/$*/.spiceinit
 	ln -s ../lc_seq_cosim.vvp build/$*/cosim.vvp
@@ -86,6 +108,25 @@ clean:
 .PHONY: logic-reset
 logic-reset: build/lc_seq_reset_tb.vvp
 	vvp -n build/lc_seq_reset_tb.vvp
+
+# The sequencer's self-checking bench around the channel model (tests/rtl/lc_seq_model_tb.sv):
+# prints checks = N and failures = N last (rows logic_bench, logic_bench_checks); exits 0 even
+# with failures, non-zero only when it cannot run. Fixed seeds: the bench's and the model's noise.
+LC_PARAMS ?= model/params_tt.txt
+LC_SEED ?= 1
+LOGIC_TB_SEED ?= 1
+build/lc_seq_model_tb.vvp: rtl/lc_seq.sv model/lc_channel.sv tests/rtl/lc_seq_model_tb.sv | build
+	$(IVERILOG) -s lc_seq_model_tb -o $@ $^
+.PHONY: logic-tb
+logic-tb: build/lc_seq_model_tb.vvp
+	vvp -n build/lc_seq_model_tb.vvp +lc_params=$(LC_PARAMS) +lc_seed=$(LC_SEED) +seed=$(LOGIC_TB_SEED)
+
+# Spectra of the channel model: Mn K-alpha/K-beta and 22.2 keV through lc_seq and lc_channel
+# (Icarus), 10,000 events, seeded; build/spectrum/spectrum.txt and docs/img/spectrum_59kev.png
+# (model/spectrum.py; needs matplotlib, requirements-docs.txt). Outside CI.
+.PHONY: spectrum
+spectrum:
+	python3 model/spectrum.py --params model/params_tt.txt --seed 1
 
 # The main job: one 5.9 keV and one 22.2 keV event through the channel at typical (the accept
 # bench, schematic, no mismatch samples), printing flag, gain and CDS of each.

@@ -1,9 +1,10 @@
-* lc_seq_gates: the sequencer lc_seq as transistors: the Yosys netlist of kit standard
-* cells (build/lc_seq_syn.spice, `make rtl`: rtl/synth.tcl, rtl/json2spice.py) with the
-* same ports, parameters and input/output buffers as lc_seq_live.
+* lc_seq_gates: the sequencer lc_seq as transistors: the routed netlist of kit standard
+* cells (build/lc_seq_route.spice, `make rtl`: flow/config.mk, flow/route2spice.py, each net's
+* extracted capacitance as cparasitic) with the same ports, parameters and input/output
+* buffers as lc_seq_live.
 *
-* Performance note: 1.2 V logic supply VDDL; 284 kit cells of which 35 flip-flops
-* (build/lc_seq_syn.stat); VDDL power over one event cycle at tt in the channel from
+* Performance note: 1.2 V logic supply VDDL; 412 kit cells, of which 35 flip-flops and 9
+* clock-tree buffers (build/lc_seq_route.spice; fill cells left out); VDDL power over one event cycle at tt in the channel from
 * benches/power.sp (logic_uw); the sequence itself from benches/seq_smoke_gates.sp (seq_errors).
 * Benches that drive CLK, RSTN, RD or COUT from a source ramp through a resistor put breakpoints
 * along the ramp (collinear PWL vertices): a time step across the switching of the input buffer
@@ -12,11 +13,11 @@
 * Parameters: mode (0 event, 1 fixed high gain, 2 fixed low gain, 3 as 1) and win
 * (0..16383 cycles; 0 wraps round to 16384), tied by kit tie cells chosen here.
 * The deck must include the kit's standard cells (sg13g2_stdcell.spice), the kit
-* capacitor models (cparasitic) and build/lc_seq_syn.spice is included below.
-.include $ROOT/build/lc_seq_syn.spice
+* capacitor models (cparasitic) and build/lc_seq_route.spice is included below.
+.include $ROOT/build/lc_seq_route.spice
 .subckt lc_seq_gates VDDL VSS CLK RSTN RD COUT RST GSW SRL SRH SS AZ THR THL THH FLAG GAIN VALID
 + mode=0 win=64
-xiclk clk_b CLK VDDL VSS sg13g2_buf_1 $ clock: one buffer drives the 35 flops (tree not built)
+xiclk clk_b CLK VDDL VSS sg13g2_buf_1 $ clock: one buffer drives the block's clock-tree root (sg13g2_buf_4)
 xirstn rstn_b RSTN VDDL VSS sg13g2_buf_1 $ asynchronous reset, active low, to every flop
 xird rd_b RD VDDL VSS sg13g2_buf_1 $ readout done (level), into its synchroniser
 xicout cout_b COUT VDDL VSS sg13g2_buf_1 $ comparator decision, into its synchroniser

@@ -1,0 +1,5 @@
+# Global routing (FASTROUTE_TCL in flow/config.mk): signals on Metal2 to Metal5, with 30 % of
+# each layer's capacity held back (the platform holds back 5 %) so that the global routes
+# leave detailed routing room to finish clean and quickly.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
