@@ -38,7 +38,7 @@ class InputError(Exception):
 
 
 def rows_of(config):
-    """[(name, limit text, unit, stretch, about)] in the order of the files."""
+    """[(name, limit text, unit, stretch, corners, samples, (min, max))] in the files' order."""
     with open(config, "rb") as f:
         top = tomllib.load(f)
     specs = []
@@ -56,7 +56,7 @@ def rows_of(config):
         if not parts:
             raise InputError(f"{config}: row {s.get('name')} has no limit")
         out.append((s["name"], " and ".join(parts), s.get("unit", ""), s.get("stretch", False),
-                    s.get("corners"), s.get("samples")))
+                    s.get("corners"), s.get("samples"), (s.get("min"), s.get("max"))))
     return out
 
 
@@ -95,16 +95,32 @@ def model_figures(build):
     return out
 
 
+def margin(figures, bounds):
+    """The least distance of any judged figure (every corner and sample) inside its limit;
+    negative where one lies outside; a dash without figures."""
+    if not figures:
+        return "-"
+    low, high = bounds
+    room = [v - low for v in figures.values() if low is not None]
+    room += [high - v for v in figures.values() if high is not None]
+    return number(min(room))
+
+
+def number(v):
+    """A figure as the table prints it: whole numbers whole, the rest to four digits."""
+    return f"{v:.0f}" if v == int(v) and abs(v) < 1e9 else f"{v:.4g}"
+
+
 def cell(figures, corner, samples):
     """The figure at a corner; for a mismatch row, the worst of the samples named after it."""
     if figures is None:
         return "-"
     if corner in figures:
-        return f"{figures[corner]:.4g}"
+        return number(figures[corner])
     if samples and corner == "tt":
         taken = [v for w, v in figures.items() if w.startswith("tt")]
         if taken:
-            return f"{min(taken):.4g} .. {max(taken):.4g} ({len(taken)} samples)" if len(taken) > 1 else f"{taken[0]:.4g}"
+            return f"{number(min(taken))} .. {number(max(taken))} ({len(taken)} samples)" if len(taken) > 1 else number(taken[0])
     return "-"
 
 
@@ -125,20 +141,24 @@ def main():
         "model rows compare it with the extracted channel, or judge a model figure alone. The",
         "logic and flow rows are one run each (tt column). A dash: not run there.",
         "",
-        "| row | limit | unit | ext tt | ext slow_cold | ext fast_hot | sch tt | sch slow_cold | sch fast_hot | model tt | model slow_cold | model fast_hot |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "Margin: the least distance of the judged figures (extracted, or the model's for a model",
+        "row; every corner and sample) from the limit, in the row's unit.",
+        "",
+        "| row | limit | unit | margin | ext tt | ext slow_cold | ext fast_hot | sch tt | sch slow_cold | sch fast_hot | model tt | model slow_cold | model fast_hot |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for name, limit, unit, stretch, corners, samples in rows:
+    for name, limit, unit, stretch, corners, samples, bounds in rows:
         shown = f"{name} (goal)" if stretch else name
         extracted, schematic = (table.get(name) for _, table in runs)
         predicted = model.get(name)
         if name.startswith("model_"):  # a model row: its figure is the model bench's
             extracted, predicted = None, runs[0][1].get(name)
         cells = [cell(t, c, samples) for t in (extracted, schematic, predicted) for c in CORNERS]
-        lines.append(f"| {shown} | {limit} | {unit} | " + " | ".join(cells) + " |")
-    for name, limit, unit, _, _, _ in rows_of(ROOT / "signoff" / "lc_core.toml"):
+        judged = runs[0][1].get(name)
+        lines.append(f"| {shown} | {limit} | {unit} | {margin(judged, bounds)} | " + " | ".join(cells) + " |")
+    for name, limit, unit, _, _, _, bounds in rows_of(ROOT / "signoff" / "lc_core.toml"):
         cells = [cell(core.get(name), c, None) for c in CORNERS]
-        lines.append(f"| {name} (lc_core alone, signoff/lc_core.toml) | {limit} | {unit} | "
+        lines.append(f"| {name} (lc_core alone, signoff/lc_core.toml) | {limit} | {unit} | {margin(core.get(name), bounds)} | "
                      + " | ".join(cells) + " | - | - | - | - | - | - |")
     sheet = ROOT / "docs" / "datasheet.md"
     text = sheet.read_text()

@@ -17,8 +17,10 @@ two-threshold chopper comparator picks the gain for each event. Analog at VDDA 3
 ```
 
 Blocks: spice/lc_csa, lc_fb, lc_sf (together lc_core, the drawn core), lc_sh, lc_cmp, lc_ls,
-lc_bias, and the channel spice/lc_front.spice; the sequencer rtl/lc_seq.sv; the core's layout
-script layout/lc_core.py; benches in benches/; measurement code in lobe_charge/.
+lc_bias, and the channel spice/lc_front.spice; the sequencer rtl/lc_seq.sv and its place and
+route by the kit's stock OpenROAD flow (flow/); the channel's real-number model
+model/lc_channel.sv; the core's layout script layout/lc_core.py; benches in benches/ (the
+model's in benches/model/), the sequencer's in tests/rtl/; measurement code in lobe_charge/.
 
 ![lc_core layout](docs/img/lc_core_layout.png)
 
@@ -52,21 +54,30 @@ curves and what is still open are in docs/datasheet.md.
 | event mode under VDDA steps and ramp: false flags / threshold shift (e- per 10 mV) | 0 / 11.9 | 0 / 11.6 | 0 / 20 | supply_evt |
 | event threshold spread, 20 mismatch samples (e- sigma) | 2.3 | 3.05 | goal 30 | cmp_thr |
 | 1 ms event window: false flags / late event error / drift | 0 / 0.66 % / -10.2 e- | 0 / 0.59 % / -8.6 e- | 0 / 3 % / +-30 e- | window |
-| power, one event cycle at tt (uW) | 72.0 | 70.5 (analog 55.7, logic 14.7 with the sequencer as kit cells) | <= 120 | power |
+| power, one event cycle at tt (uW) | 72.0 (synthesised sequencer) | 73.7 (analog 55.7, logic 17.9 with the routed sequencer as kit cells) | <= 120 | power |
 | lc_core alone: high gain at SFO (uV/e-) | | 261.4 | >= 150 | core (signoff/lc_core.toml) |
 | capacitance corner crossed and ff 60 C 2.97 V: misses / error / V_LG0 / A0 | 0 / 0.12 % / 0.72 V / 68.4 dB | | 0 / 3 % / >= 0.65 V / >= 66 dB | lc_fringe (CI, schematic with the drawn metal) |
 | sequencer: unknown outputs after reset | 0 | | 0 | logic_reset (Icarus) |
+| model against the transistors: worst gain disagreement, both gains (%) | | 0.30 (slow_cold); 0.07 at tt | <= 3 | model (model) |
+| model: 5.9 keV FWHM in high gain, 2,000 events at tt (eV) | | 138.8 | <= 160 (own row) | model (model) |
+| sequencer around the model: checks / failures | | 13,018 / 0 | >= 20 / 0 | logic_tb (Icarus) |
+| sequencer routed by the stock OpenROAD flow: violations / worst setup, hold slack slow and fast (ns) | | 0 / 4.70, 0.38 and 4.88, 0.13 | 0 / >= 0 | flow (routed, 5 % derate) |
 
 (1) The loop bench breaks the loop at OUT inside the core, so it builds lc_core from its
 sub-blocks with the drawn metal at its extracted values in both columns.
 
-`make estimates` ends SIGNOFF FAIL rather than OPEN only because signoff/pending keys its rows
-by the configuration's name: its failures are the same unbuilt model, logic and flow rows.
+`make estimates` (run before the model, logic bench and flow were built) ended SIGNOFF FAIL on
+the rows whose benches it does not hold: the model, logic and flow rows, which
+signoff/lobe_charge.toml runs.
 
-Not built yet, and listed in signoff/pending: the real-number model, the logic's bench around
-the model and its OpenROAD flow, and their faults. Also listed there: the power bench takes
-about 10 minutes at tt, over the 2-minute aim for one bench at one corner
-(docs/notes/power-bench.md), and two 'tool:' items of signoff.
+The model column: the real-number model with the parameters that the model bench takes from
+block runs at each corner (CI). Spectra from the model (`make spectrum`, 10,000 events at tt):
+5.9 keV FWHM 137.6 eV in high gain and 147.1 eV in fixed low gain, 22.2 keV 244.5 eV
+(docs/datasheet.md, Model and spectra).
+
+Listed in signoff/pending: the power bench takes about 16 minutes at tt with the routed
+sequencer, over the 2-minute aim for one bench at one corner (docs/notes/power-bench.md), and
+three 'tool:' items of signoff. Every part of the specification is built.
 
 ## Commands
 
@@ -76,15 +87,23 @@ about 10 minutes at tt, over the 2-minute aim for one bench at one corner
                  # each configuration in signoff/ (the core's layout first), then
                  # make metal-check (the schematic's metal against the extraction)
     make layout  # build/gds/lc_core.gds (never committed) and docs/img/lc_core_layout.png
+    make logic-tb    # the sequencer's self-checking bench around the channel model (Icarus)
+    make flow-check  # lc_seq through the stock OpenROAD flow into build/flow/, then its figures
+    make spectrum    # outside CI: Mn K-alpha/K-beta and 22.2 keV spectra from the model
+    make sweeps      # outside CI: hg_gain over temperature and VDDA (docs/img/gain_sweep.png)
     make crossings, make estimates   # outside CI: docs/crossings.md, the schematic column
 
-The project needs `signoff`, its sign-off tool, besides ngspice 45, Icarus Verilog, Yosys and
-the IHP SG13G2 kit under PDK_ROOT. `signoff run` ends in one verdict line; only SIGNOFF PASS is
-signed off. While open items stand in signoff/pending, the verdict is SIGNOFF OPEN.
+The project needs `signoff`, its sign-off tool, besides ngspice 45, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. `signoff run` ends in one verdict line; only SIGNOFF PASS is
+signed off. A failure whose row stands in signoff/pending ends SIGNOFF OPEN; the items listed
+there now are the project's own (run time, 'tool:'), under which nothing fails, and each
+configuration in signoff/ ends SIGNOFF PASS.
 CI (.ci/run) installs what it uses, builds the co-simulation and the synthesised sequencer from
 source, runs `make check` and prints signoff/pending; the time it took is printed at its end and
 recorded below.
 
-CI time: 15 min 13 s, 13 min 36 s and 11 min 49 s over the last three runs on a clean clone
-beside the shared folder with an empty HOME (8 cores, 2026-12-23, with the drawn core; the
-figures above are the same in all three); 12 min 6 s and 12 min 53 s over the two runs before. The power bench alone takes about 10 minutes of it, in parallel with the others.
+CI time: 21 min 8 s on a clean clone beside the shared folder with an empty HOME (8 cores,
+2026-12-23, commit 37ed094, with the model, the logic bench and the flow; SIGNOFF PASS on all
+three configurations). The power bench alone takes about 16 minutes of it, in parallel with the
+others; the flow about 2 minutes before signoff starts. The three runs before, without the
+model, logic bench and flow: 15 min 13 s, 13 min 36 s and 11 min 49 s.

@@ -12,12 +12,12 @@ layout key); the CI run of the same commit is in the README.
 | R1 | a PMOS gain switch cannot pass V_LG0 | spice/lc_fb.spice: NMOS switch with a dummy on GSWB; accept prints x_err_mv | both events land within 0.05 / 0.16 / 0.04 % at tt / slow_cold / fast_hot (accept, CI, extracted); 30 and 40 keV within 0.21 % (lg_evt) |
 | R2 | charge left on x by GSW eats the high-gain range | hg_gain and accept print v_lg0 and v_hg0; lc_fringe's rows fringe_v_lg0 and fringe_hg0_step; the dummy clocked after the switch opens (F6) | V_HG0 - V_LG0 = 20.6 / 17.5 / 20.1 mV at tt / slow_cold / fast_hot (hg_gain, CI, extracted), 4 to 11 mV crossed (lc_fringe); V_LG0 0.80 to 1.13 V |
 | R3 | charge sign and size; COUT polarity | accept: current drawn out of DET into VDDA, charge printed from the source's integral, COUT through a kit buffer | q4_e = 6085 e- for 195 nA; both events flag at every corner |
-| R4 | fixed modes and the window; gain pulse sizes | rtl/lc_seq.sv win input; tests/rtl/lc_seq_tb.sv; gain pulses 600 and 2000 e- in accept and supply_step | fixed modes sample at a fixed count (lc_seq_tb, 0 failures); accept runs two channels with two live sequencers in two frames (14.55 us, 56 s at tt by `signoff sim`), each event against its own channel's small-pulse gain; every channel bench is under 15 us and about a minute at one corner |
+| R4 | fixed modes and the window; gain pulse sizes | rtl/lc_seq.sv win input; tests/rtl/lc_seq_tb.sv; gain pulses 600 and 2000 e- in accept and supply_step | fixed modes sample at a fixed count whatever COUT does (lc_seq_tb, 0 failures; and around the model: logic_tb, 13,018 checks, 0 failures, CI); accept runs two channels with two live sequencers in two frames (14.55 us, 56 s at tt by `signoff sim`), each event against its own channel's small-pulse gain; every channel bench is under 15 us and about a minute at one corner |
 | R5 | AC benches without an operating point | benches/noise.sp and benches/loop.sp: a transient sets the level, a bench-only DC servo through a very large inductor holds it (open at every analysed frequency), op_error_mv fails the bench above 10 mV | op_error_mv under 0.005 mV at every corner (CI) |
-| R6 | next frame overwrote CRL before readout | hold state until rd in rtl/lc_seq.sv; lc_seq_tb checks no sampling switch closes between valid and rd | held in the RTL bench; accept reads each frame's levels in the hold state |
+| R6 | next frame overwrote CRL before readout | hold state until rd in rtl/lc_seq.sv; lc_seq_tb checks no sampling switch closes between valid and rd | held in the RTL bench and in the bench around the model (logic_tb: no sampling switch closes from VALID until rd is seen; 0 failures, CI); accept reads each frame's levels in the hold state |
 | R7 | supply-step budget | supply_step: six channels in one frame, +10, -10 and 0 mV in each gain; it prints the extracted DET and x capacitance to VSS beside worst_e (benches/supply_step_post.py) | worst 16.2 e- (fast_hot), 20 allowed (CI, extracted); DET to VSS 0.104 fF extracted, over the 0.05 fF budget (Magic's fringe to the substrate through the well); x to VSS 1.02 fF, diluted by x's 4 x 4 um shield (27 -> 16 e-); the held levels' routes over VDDA (10 e- in low gain with them to VSS) |
 | R8 | noise budget and input capacitance | noise bench (.noise with the servo; CDS weighting and the split from the per-source spectra in benches/noise_post.py) | 8.8 / 7.6 / 10.3 e- at tt / slow_cold / fast_hot (CI, extracted); thermal_e 5.0 and flicker_e 7.0 at tt; the input device's flicker is the largest source (datasheet, Noise) |
-| R9 | d_cosim draws no power | benches/power.sp: the channel with build/lc_seq_syn.spice at transistor level, one event cycle | 70.5 uW at tt (analog 55.7, logic 14.7; CI), gear, 1 ns clock edges; the step collapse is explained and cured (F's power line below); about 10 min at tt (signoff/pending) |
+| R9 | d_cosim draws no power | benches/power.sp: the channel with the sequencer at transistor level, one event cycle; since the flow, its routed netlist with each net's extracted capacitance (build/lc_seq_route.spice, flow/route2spice.py) | 73.7 uW at tt (analog 55.7, logic 17.9 routed; 14.7 synthesised before; CI), gear, 1 ns clock edges; the step collapse is explained and cured (F's power line below); about 16 min at tt (signoff/pending) |
 | C1 | a 1 ms window lets DET, x and the comparator's node a drift by leakage | benches/window.sp: event mode with the product's 1 ms window (controls from the bench, since the live sequencer's clock makes 1 ms too slow), gmin 1e-18 S, a late 5.9 keV event; own rows window_misses, window_err, window_leak (+-30 e-) | no false flag at any corner; late event within 0.6 %; drift +8.6 / +6.9 / -8.6 e- at tt / slow_cold / fast_hot (CI, extracted), after the reset switch went to its minimum width (was -22 e- at fast_hot) |
 | C2 | idle clock after SRL, SRH and AZ fall; THR/THL break-before-make; outputs straight from flip-flops | tests/rtl/lc_seq_tb.sv (Icarus, 305,894 checks, 0 failures); rtl/synth.tcl maps every output onto a flip-flop (docs/notes/seq-reset-high-flops.md) | held. In cmp_blk the comparator's COUT glitches in the 100 ns gap between THR opening and THL closing (the plate floats at the trip point); the sequencer ignores cout until two edges after arming, so the glitch is never sampled |
 | C3 | spread of the fringe capacitors C1, C2 (and the reset coupling) moves V_LG0 and V_HG0 | signoff/lc_fringe.toml: the cap corner moves every cparasitic of spice/lc_core_est.spice (the drawn metal at its extracted values) and the MIMs; crossed against the transistor extremes, plus ff 60 C 2.97 V | held: V_LG0 0.72 / 1.08 / 0.74 V, misses 0, errors under 0.12 %, INL under 0.12 % FS, A0 68.4 dB at least (CI) |
@@ -37,12 +37,12 @@ Review of the first cut and of the revised plan:
 | F8 | comparator benches driven by an ideal source | cmp_az, cmp_blk and cmp_thr drive the comparator from lc_sf with its real load | cmp_az margin 90.5 to 91.2 deg; cmp_thr thresholds as F9 |
 | F9 | thresholds fixed in volts spread with the gain | cmp_thr prints thr_lo_e and thr_hi_e at every corner; the budget is in the datasheet (corners, capacitance crossings, mismatch, supply) | event 272 / 254 / 261 e-, high 2173 / 2155 / 2160 e- (tt / slow_cold / fast_hot, signoff sim, extracted); 231 to 294 and 1957 to 2392 e- in the crossings; mismatch sigma 3.05 e- (event, CI); they do not track the gain (open: a threshold injected as charge at DET) |
 | F10 | no event-mode bench above 22.2 keV | benches/lg_evt.sp: 30 and 40 keV in event mode, own rows lg_evt_misses and lg_evt_err | misses 0, errors 0.04 / 0.21 / 0.08 % (CI, extracted) |
-| F11 | a photon between SRH's end and arming never flagged | rtl/lc_seq.sv: AZ 21..37, SRH 31..36, one edge before AZ opens; tests/rtl/lc_seq_tb.sv checks the new table; benches/az_edge.sp (photons on both sides of the edge, own rows); cmp_thr with SRH inside AZ | 305,892 RTL checks, 0 failures; az_edge misses 0, CDS within 0.21 % (CI, extracted); a photon in the last cycle before arming may also flag by its unsettled part (docs/notes/az-edge-settling.md) |
+| F11 | a photon between SRH's end and arming never flagged | rtl/lc_seq.sv: AZ 21..37, SRH 31..36, one edge before AZ opens; tests/rtl/lc_seq_tb.sv checks the new table; benches/az_edge.sp (photons on both sides of the edge, own rows); cmp_thr with SRH inside AZ | 305,892 RTL checks, 0 failures; logic_tb around the model checks that SRH falls exactly one edge before AZ at every frame (0 failures, CI; the fault seq_srh_az_same_edge.patch gives 1625); az_edge misses 0, CDS within 0.21 % (CI, extracted); a photon in the last cycle before arming may also flag by its unsettled part (docs/notes/az-edge-settling.md) |
 | power | the step collapse at a clock edge | docs/notes/power-bench.md: a Newton failure across a kit buffer's switching ends in NaN, and ngspice retries OSDI devices from that NaN; breakpoints along each 1 ns source edge | runs with 1 ns edges and the event at 4.23 us, and after the sequencer's netlist changed (284 cells); about 10 min at tt (signoff/pending) |
 | P1 | F1, F2 and F4 together push the noise over 20 e- | noise split by device (the noise bench's per-source spectra); lc_bias samples the CSA load's bias (VBNS) while the reset is on, so the mirrored reference and column noise fall out of the CDS; 150 fF on OUT | 8.8 / 7.6 / 10.3 e- (tt / slow_cold / fast_hot, CI, extracted), the stretch goal of 10 e- met at tt and slow_cold only; largest source: the input device's flicker (docs/notes/mirrored-bias-noise.md) |
-| P2 | "within a cycle" and the idle cycle cannot both hold | the cycle table of F11; az_edge's truth: a photon between SRH and AZ opening is in the CDS, one after AZ opens is flagged with its full charge | as F11; the logic bench around the model is the next stage's |
+| P2 | "within a cycle" and the idle cycle cannot both hold | the cycle table of F11; az_edge's truth: a photon between SRH and AZ opening is in the CDS, one after AZ opens is flagged with its full charge | as F11; logic_tb's truth around the model: a photon between SRH and AZ opening is in the CDS with no flag of its own, one after AZ opens flags with its full charge (0 failures, CI) |
 | P3 | signoff extracts once, at nominal | signoff/pending 'tool:' row extraction-nominal; spice/lc_core_est.spice carries the extracted values, `make metal-check` compares them (in CI); lc_fringe and the crossings apply the cap corner to them | 26 of 26 values within 2 % (docs/extraction.md) |
-| P4 | a model fed its compared gains cannot miss | the next stage (the model) | not built here (signoff/pending: model-bench) |
+| P4 | a model fed its compared gains cannot miss | benches/model/run.py takes C1, C2, A0 and settling from lc_core alone (charge steps of 300 and 1000 e-), the follower and holds from their own runs, the comparator from lc_cmp alone, the noise split from a .noise run, and compares the gains that the model predicts with the channel's 600 and 2000 e- transistor runs (model_gain); own row model_fwhm59 (5.9 keV FWHM <= 160 eV at tt) with the circuit fault bias_sample_switch_stuck.patch | model_gain 0.07 / 0.30 / 0.07 % (CI); the fault moves fwhm59_ev from 138.8 to 182.3 eV and is caught; the gain row alone would not catch it (0.49 %) |
 | P5 | a shield's missing via passes DRC and LVS | the layout fault tests/faults/lc_core_lvs_dummy_on_out.patch (the dummy's source on OUT), fails = "lvs" in signoff/lc_core.toml | caught by LVS |
 | X1 | crossings: V_LG0 0.57 V and A0 62.9 dB at ff, 2.97 V, 60 C | reset coupling 0.79 -> 0.67 fF (then 0.94 fF with the reset switch at minimum width); the case kept as lc_fringe's corner ff_hot_lov | 0.745 V and 68.4 dB (lc_fringe, CI; docs/crossings.md) |
 
@@ -55,3 +55,5 @@ Found while building the benches (not in either review):
 | N3 | the CSA's own DC gain is 54.5 to 59.4 dB at V_LG0 (loop bench, a0_lg_db), under the plan's 66 dB (2000) budget | F2: the wide, long NMOS cascode | A0 67.7 to 69.1 dB (loop, CI), budget met |
 | N4 | the live sequencer's clock entered through a kit buffer that switched every 50 ns and set the time step where the channel was quiet: channel benches of 1 to 2 minutes at one corner, accept (29 us) about 2 to 4 | benches/lc_seq_live.spice and lc_seq_live_pair.spice: the bridge reads the clock pin, loaded by the buffer's 2.3 fF input and its route; accept in two channels and two frames | hg_gain 64 -> 27 s, accept 123 -> 56 s, supply_step 124 -> 51 s at tt, figures within 0.06 % (docs/notes/slow-channel-bench.md) |
 | N5 | trapezoidal integration in the power bench under-read the logic's energy by 2.6x and scattered 6x with the tolerances | benches/power.sp with gear; hand runs of the deck with damped trap and gear; the kit's Liberty clock power | logic 14.5 uW (CI), damped trap 14.2, Liberty about 13 for the clocking alone; total 90.2 uW against 120 (docs/notes/power-bench.md) |
+| N6 | the flow's setup slack is set by the asynchronous inputs, not by the logic | flow/lc_seq.sdc: rd and cout bounded by 5 ns of wire to their synchronisers, mode and win static, rst_n's release timed | 4.70 / 4.88 ns setup and 0.38 / 0.13 ns hold at slow / fast with 5 % derate, 0 violations (flow, CI); flop to flop about 95 ns |
+| N7 | the model's event threshold at fast_hot is 29 e- above the transistors' (290 against 261 e-) | model bench (lc_cmp alone) against cmp_thr (the channel) | open: cause not found; 2 e- at tt and slow_cold; no row rests on it |
