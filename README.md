@@ -53,7 +53,7 @@ curves and what is still open are in docs/datasheet.md.
 | photons on both sides of the auto-zero's end: misses / error (%) | 0 / 0.19 | 0 / 0.21 | 0 / 3 | az_edge |
 | event mode under VDDA steps and ramp: false flags / threshold shift (e- per 10 mV) | 0 / 11.9 | 0 / 11.6 | 0 / 20 | supply_evt |
 | event threshold spread, 20 mismatch samples (e- sigma) | 2.3 | 3.05 | goal 30 | cmp_thr |
-| 1 ms event window: false flags / late event error / drift | 0 / 0.66 % / -10.2 e- | 0 / 0.59 % / -8.6 e- | 0 / 3 % / +-30 e- | window |
+| 1 ms event window: false flags / late event error / drift | 0 / 0.66 % / -10.2 e- (fast_hot) | 0 / 0.59 % / +8.6 e- (tt) and -8.6 e- (fast_hot) | 0 / 3 % / +-30 e- | window |
 | power, one event cycle at tt (uW) | 72.0 (synthesised sequencer) | 73.7 (analog 55.7, logic 17.9 with the routed sequencer as kit cells) | <= 120 | power |
 | lc_core alone: high gain at SFO (uV/e-) | | 261.4 | >= 150 | core (signoff/lc_core.toml) |
 | capacitance corner crossed and ff 60 C 2.97 V: misses / error / V_LG0 / A0 | 0 / 0.12 % / 0.72 V / 68.4 dB | | 0 / 3 % / >= 0.65 V / >= 66 dB | lc_fringe (CI, schematic with the drawn metal) |
