@@ -102,8 +102,8 @@ CI (.ci/run) installs what it uses, builds the co-simulation and the synthesised
 source, runs `make check` and prints signoff/pending; the time it took is printed at its end and
 recorded below.
 
-CI time: 21 min 8 s on a clean clone beside the shared folder with an empty HOME (8 cores,
-2026-12-23, commit 37ed094, with the model, the logic bench and the flow; SIGNOFF PASS on all
+CI time: 21 min 44 s (commit 850eb52) and 21 min 8 s (commit 37ed094) on a
+clean clone beside the shared folder with an empty HOME (8 cores, 2026-12-23, the same figures, with the model, the logic bench and the flow; SIGNOFF PASS on all
 three configurations). The power bench alone takes about 16 minutes of it, in parallel with the
 others; the flow about 2 minutes before signoff starts. The three runs before, without the
 model, logic bench and flow: 15 min 13 s, 13 min 36 s and 11 min 49 s.
