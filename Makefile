@@ -145,7 +145,7 @@ check: pytest rtl-test signoff metal-check
 pytest:
 	python3 -m pytest -q tests
 
-signoff: rtl build/gds/lc_core.gds
+signoff: rtl $(GDS)
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
@@ -153,18 +153,21 @@ signoff: rtl build/gds/lc_core.gds
 tables:
 	python3 sizing/gmid.py
 
-# The drawn core: layout/lc_core.py places the kit's PCells (made through klayout's Python module,
-# which $PYTHON_EXE has) with gdstk and writes build/gds/lc_core.gds (never committed) and its
-# picture docs/img/lc_core_layout.png (committed). signoff/lc_core.toml checks the GDS.
+# The drawn blocks: layout/CELL.py places the kit's PCells (made through klayout's Python module,
+# which $(PYTHON_EXE) has; layout/kit.py holds the layers and the PCell call) with gdstk and writes
+# build/gds/CELL.gds (never committed) and its picture docs/img/CELL_layout.png (committed, made
+# by `make layout`). signoff/CELL.toml checks each GDS.
 PYTHON_EXE ?= python3
+DRAWN := $(sort $(patsubst layout/%.py,%,$(filter-out layout/kit.py,$(wildcard layout/lc_*.py))))
+GDS := $(DRAWN:%=build/gds/%.gds)
 .PHONY: layout
-layout: build/gds/lc_core.gds docs/img/lc_core_layout.png
-build/gds/lc_core.gds: layout/lc_core.py
+layout: $(GDS) $(DRAWN:%=docs/img/%_layout.png)
+build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
-	$(PYTHON_EXE) layout/lc_core.py $@
-docs/img/lc_core_layout.png: layout/lc_core.py
+	$(PYTHON_EXE) layout/$*.py $@
+docs/img/%_layout.png: layout/%.py layout/kit.py
 	mkdir -p build/gds
-	$(PYTHON_EXE) layout/lc_core.py build/gds/lc_core.gds $@
+	$(PYTHON_EXE) layout/$*.py build/gds/$*.gds $@
 
 # The crossings (outside CI): each block's shortest bench at the corners that the locked ones do
 # not pair (crossings/crossings.toml); docs/crossings.md records the results with this run.
@@ -176,16 +179,19 @@ crossings: rtl
 # core, no mismatch; results in build/sweeps/{temp,vdd}/spec/hg_gain/*/run.log, drawn with the CI
 # run's corners by docs/plots.py (docs/img/gain_sweep.png); docs/datasheet.md records them.
 .PHONY: sweeps
-sweeps: rtl build/gds/lc_core.gds
+sweeps: rtl $(GDS)
 	signoff sim signoff/lobe_charge.toml hg_gain --corner tt --samples 0 --at temp=-40,0,27,60 -j 2 --out build/sweeps/temp
 	signoff sim signoff/lobe_charge.toml hg_gain --corner tt --samples 0 --at vdd=2.97,3.135,3.3,3.465,3.63 -j 2 --out build/sweeps/vdd
 
-# The schematic's metal estimates (spice/lc_core_est.spice) against the extracted layout, value by
-# value (lobe_charge/metal.py): the capacitance corner then moves the drawn values.
+# Each drawn block's metal estimates (spice/CELL_est.spice, subcircuit CELL_metal) against its
+# extracted layout, value by value (lobe_charge/metal.py): the capacitance corner then moves the
+# drawn values in the schematic runs (lc_fringe, the crossings).
+EST := $(filter $(DRAWN),$(patsubst spice/%_est.spice,%,$(wildcard spice/*_est.spice)))
 .PHONY: metal-check estimates
-metal-check: build/gds/lc_core.gds
-	signoff extract signoff/lc_core.toml lc_core
-	python3 -m lobe_charge.metal spice/lc_core_est.spice build/extracted/lc_core.spice
+metal-check: $(GDS)
+	@for c in $(EST); do echo "== metal-check $$c"; \
+	  signoff extract signoff/$$c.toml $$c || exit 1; \
+	  python3 -m lobe_charge.metal spice/$${c}_est.spice build/extracted/$$c.spice $${c}_metal || exit 1; done
 
 # The channel on lc_core's schematic with its metal estimates (outside CI), for the comparison
 # with the extracted core: crossings/estimates.toml.

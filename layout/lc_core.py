@@ -30,14 +30,12 @@ Floorplan (all in um; every place follows from the tables below and the PCells' 
 """
 import os
 import sys
-import tempfile
 
 import gdstk
 
-PDK_PY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
-sys.path += [PDK_PY, os.path.join(PDK_PY, "pycell4klayout-api/source/python")]
-import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402  (the kit's layers and the PCell call)
+from kit import LY, nm  # noqa: E402
 
 # ---------------------------------------------------------------------------------------------
 # Device table: every size of the cell, as in spice/lc_csa.spice, lc_fb.spice and lc_sf.spice.
@@ -120,12 +118,8 @@ ROW = [["tvss", "mdgn", "mload", "tvss2", "mcasn", "tvss3", "mgswd", "mgsw"],
 CLUSTER = ["mgswd", "mgsw", "mrst", "mamp"]
 
 # ---------------------------------------------------------------------------------------------
-# Layers (GDS layer, datatype) and the spacings the script keeps, in nm
+# Spacings the script keeps, in nm (layers: layout/kit.py)
 # ---------------------------------------------------------------------------------------------
-LY = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-      "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-      "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-      "NWell": (31, 0), "ThickGateOx": (44, 0)}
 DEV_GAP = 600         # between device boxes in a region
 GAPS = [1600, 7000]   # p-substrate to VDDA well; VDDA well to SFO well (PWell 1.8 um, the links)
 WELL_MARGIN = 700     # n-well beyond the PCells' own boxes
@@ -138,22 +132,15 @@ WALL_GAP = 600        # walls to the signal spines
 PITCH = FW + FS
 
 
-def nm(v):
-    return int(round(v * 1000))
-
-
-lib = gdstk.Library("lc_core", unit=1e-6, precision=1e-9)
-top = lib.new_cell("lc_core")
+lib, top = kit.new("lc_core")
 
 
 def rect(layer, x0, y0, x1, y1):
-    """a rectangle in nm on a named layer"""
-    top.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
-                            layer=LY[layer][0], datatype=LY[layer][1]))
+    kit.rect(top, layer, x0, y0, x1, y1)
 
 
 def sq(layer, xc, yc, half):
-    rect(layer, xc - half, yc - half, xc + half, yc + half)
+    kit.sq(top, layer, xc, yc, half)
 
 
 def stack(x0, y0, x1, y1):
@@ -173,31 +160,7 @@ def spine(x0, y0, x1, y1):
 
 
 def pcell(kind, params, name):
-    """make one kit PCell through klayout, flattened; return its gdstk cell and its shapes in nm"""
-    ly = pya.Layout()
-    ly.dbu = 0.001
-    c = ly.create_cell(kind, "SG13_dev", params)
-    if c is None:
-        raise SystemExit(f"PCell {kind} {params} failed")
-    cell = ly.create_cell(name)
-    cell.insert(pya.CellInstArray(c.cell_index(), pya.Trans()))
-    cell.flatten(True)
-    shapes = {}
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        boxes = [(b.left, b.bottom, b.right, b.top) for b in pya.Region(cell.shapes(li)).merged().each()
-                 for b in [b.bbox()]]
-        if boxes:
-            shapes[(info.layer, info.datatype)] = sorted(boxes)
-    b = cell.bbox()
-    with tempfile.TemporaryDirectory() as tmp:
-        path = os.path.join(tmp, name + ".gds")
-        opt = pya.SaveLayoutOptions()
-        opt.select_cell(cell.cell_index())
-        ly.write(path, opt)
-        gcell = [g for g in gdstk.read_gds(path).cells if g.name == name][0]
-    lib.add(gcell)
-    return gcell, shapes, (b.left, b.bottom, b.right, b.top)
+    return kit.pcell(lib, kind, params, name)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -436,21 +399,4 @@ for lst in [[t for t in stubs if t[3] == sd] for sd in ("up", "upl", "down", "zo
                 raise SystemExit(f"stubs of {t1[0]} and {t2[0]} too close at x = {t1[1] / 1000} um")
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lc_core.gds"
-os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-lib.write_gds(out)
-(bx0, by0), (bx1, by1) = top.bounding_box()
-print(f"{out}: {bx1 - bx0:.1f} x {by1 - by0:.1f} um")
-
-# ---------------------------------------------------------------------------------------------
-# 7. A small picture for the docs (klayout's own image export, the kit's layer colours)
-# ---------------------------------------------------------------------------------------------
-if len(sys.argv) > 2:
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(out)
-    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                       "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(sys.argv[2], 900, 600)
-    print(sys.argv[2])
+kit.write(lib, top, out, sys.argv[2] if len(sys.argv) > 2 else None)

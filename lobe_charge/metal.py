@@ -7,9 +7,10 @@ one pair, in either order. Each estimate must equal the sum of the extracted cap
 its two nets within REL (plus ABS_F for the smallest): the schematic that the capacitance
 corner moves (lc_fringe, the crossings) then carries the extracted values.
 
-    python3 -m lobe_charge.metal spice/lc_core_est.spice build/extracted/lc_core.spice
+    python3 -m lobe_charge.metal spice/lc_core_est.spice build/extracted/lc_core.spice [SUBCKT]
 
-prints the table and exits 1 on any difference, a pair missing from the extraction, or a file
+(SUBCKT: the estimates' subcircuit, lc_core_metal unless named; a drawn block CELL keeps its metal
+in CELL_metal inside spice/CELL_est.spice) prints the table and exits 1 on any difference, a pair missing from the extraction, or a file
 that cannot be read.
 """
 
@@ -94,11 +95,11 @@ def compare(estimates, extracted, rel=REL, abs_f=ABS_F):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print(__doc__.strip().splitlines()[-5].strip(), file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: python3 -m lobe_charge.metal ESTIMATES.spice EXTRACTED.spice [SUBCKT]", file=sys.stderr)
         return 2
     try:
-        rows = compare(read_estimates(argv[1]), read_extracted(argv[2]))
+        rows = compare(read_estimates(argv[1], *argv[3:]), read_extracted(argv[2]))
     except InputError as error:
         print(f"metal: {error}", file=sys.stderr)
         return 1

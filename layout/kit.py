@@ -1,0 +1,109 @@
+"""The kit's layers and the PCell call, shared by the layout scripts (one script a block).
+
+    import kit                        # from a script in layout/
+    lib, top = kit.new("lc_sh")       # a gdstk library and its top cell
+    g, shapes, box = kit.pcell(lib, "nmosHV", {"w": "0.5u", "l": "0.45u", "ng": "1"}, "mn")
+    kit.rect(top, "Metal1", x0, y0, x1, y1)              # nm
+    kit.label(top, "Metal2", "SFO", x0, y0, x1, y1)      # a port's pin shape and its text
+    kit.write(lib, top, "build/gds/lc_sh.gds", "docs/img/lc_sh_layout.png")
+
+Nothing here places or wires: each script draws its own floorplan by hand.
+"""
+import os
+import sys
+import tempfile
+
+import gdstk
+
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+PDK_PY = os.path.join(PDK, "libs.tech/klayout/python")
+sys.path += [PDK_PY, os.path.join(PDK_PY, "pycell4klayout-api/source/python")]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
+
+# GDS (layer, datatype) of the kit's drawing layers; a pin shape is datatype 2 of its metal,
+# a port's text datatype 25
+LY = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+      "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+      "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+      "TopVia2": (133, 0), "TopMetal2": (134, 0),
+      "NWell": (31, 0), "ThickGateOx": (44, 0), "pSD": (14, 0), "nSD": (7, 0)}
+# via (square, nm) between a metal and the one above it: (via layer, side)
+VIA = {"Metal1": ("Via1", 190), "Metal2": ("Via2", 190), "Metal3": ("Via3", 190),
+       "Metal4": ("Via4", 190)}
+
+
+def nm(v):
+    """um to nm"""
+    return int(round(v * 1000))
+
+
+def new(name):
+    """a gdstk library in um with nm precision, and its top cell"""
+    lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    return lib, lib.new_cell(name)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    """a rectangle in nm on a named layer"""
+    cell.add(gdstk.rectangle((min(x0, x1) / 1000, min(y0, y1) / 1000),
+                             (max(x0, x1) / 1000, max(y0, y1) / 1000),
+                             layer=LY[layer][0], datatype=LY[layer][1]))
+
+
+def sq(cell, layer, xc, yc, half):
+    rect(cell, layer, xc - half, yc - half, xc + half, yc + half)
+
+
+def label(cell, layer, net, x0, y0, x1, y1):
+    """a port: its pin shape on the metal and its text at the shape's centre"""
+    cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                             layer=LY[layer][0], datatype=2))
+    cell.add(gdstk.Label(net, ((x0 + x1) / 2000, (y0 + y1) / 2000), layer=LY[layer][0], texttype=25))
+
+
+def pcell(lib, kind, params, name):
+    """make one kit PCell through klayout (one at a time), flattened, into lib; return its gdstk
+    cell, its merged shapes in nm by (layer, datatype), and its bounding box in nm"""
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(kind, "SG13_dev", params)
+    if c is None:
+        raise SystemExit(f"PCell {kind} {params} failed")
+    cell = ly.create_cell(name)
+    cell.insert(pya.CellInstArray(c.cell_index(), pya.Trans()))
+    cell.flatten(True)
+    shapes = {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        boxes = [(b.left, b.bottom, b.right, b.top) for b in pya.Region(cell.shapes(li)).merged().each()
+                 for b in [b.bbox()]]
+        if boxes:
+            shapes[(info.layer, info.datatype)] = sorted(boxes)
+    b = cell.bbox()
+    with tempfile.TemporaryDirectory() as tmp:
+        path = os.path.join(tmp, name + ".gds")
+        opt = pya.SaveLayoutOptions()
+        opt.select_cell(cell.cell_index())
+        ly.write(path, opt)
+        gcell = [g for g in gdstk.read_gds(path).cells if g.name == name][0]
+    lib.add(gcell)
+    return gcell, shapes, (b.left, b.bottom, b.right, b.top)
+
+
+def write(lib, top, out, png=None, size=(900, 600)):
+    """write the GDS (never committed), print its size, and with png a small picture of it
+    (klayout's image export, the kit's layer colours)"""
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    lib.write_gds(out)
+    (bx0, by0), (bx1, by1) = top.bounding_box()
+    print(f"{out}: {bx1 - bx0:.1f} x {by1 - by0:.1f} um")
+    if png:
+        import klayout.lay as lay
+        view = lay.LayoutView()
+        view.load_layout(out)
+        view.load_layer_props(os.path.join(PDK, "libs.tech/klayout/tech/sg13g2.lyp"))
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image(png, *size)
+        print(png)
