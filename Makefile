@@ -129,14 +129,25 @@ spectrum:
 	python3 model/spectrum.py --params model/params_tt.txt --seed 1
 
 # The main job: one 5.9 keV and one 22.2 keV event through the channel at typical (the accept
-# bench, schematic, no mismatch samples), printing flag, gain and CDS of each.
-sim: rtl build/gds/lc_core.gds
+# bench, drawn blocks extracted, no mismatch samples), each printed as flagged or not, the gain
+# that it took, its CDS and its error against charge x that gain. It builds only what the bench
+# needs: the two-sequencer co-simulation and the drawn blocks' GDS (not the sequencer's place and
+# route). The layouts need $(PYTHON_EXE) with the klayout module and gdstk (python-check).
+.PHONY: python-check
+python-check:
+	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || { echo "$(PYTHON_EXE) has no klayout module: run with PYTHON_EXE=a python that has it (e.g. make sim PYTHON_EXE=/opt/eda/bin/python3)"; exit 1; }
+	@$(PYTHON_EXE) -c 'import gdstk' 2>/dev/null || { echo "$(PYTHON_EXE) has no gdstk: install it with  $(PYTHON_EXE) -m pip install gdstk"; exit 1; }
+sim: python-check build/lc_seq_cosim2.vvp
+	@$(MAKE) -s $(GDS)
 	signoff sim signoff/lobe_charge.toml accept --corner tt --samples 0 > build/sim.log 2>&1 || { tail -20 build/sim.log; exit 1; }
 	@D=build/signoff/lobe_charge.sim.accept/spec/accept/tt/run.log; \
-	grep -Eq '^misses' $$D || { echo "no figures in $$D"; exit 1; }; \
-	awk '/^(fl3|ga3|cds59_mv|err59_pct|fl4|ga4|cds222_mv|err222_pct|misses|worst_err_pct) +=/ {print}' $$D | \
-	sed -e 's/^fl3/5.9 keV  flag (V)/; s/^ga3/5.9 keV  gain (V, high = low gain)/; s/^cds59_mv/5.9 keV  CDS (mV)/' \
-	    -e 's/^fl4/22.2 keV flag (V)/; s/^ga4/22.2 keV gain (V, high = low gain)/; s/^cds222_mv/22.2 keV CDS (mV)/'
+	awk -v log="$$D" '/^[a-z0-9_]+ += / {v[$$1] = $$3} \
+	  END { if (!("misses" in v) || !("q3_e" in v) || !("q4_e" in v)) { print "no figures in " log; exit 1 } \
+	    split("3 4", k, " "); split("5.9 22.2", e, " "); split("cds59_mv cds222_mv", c, " "); split("err59_pct err222_pct", r, " "); \
+	    for (i = 1; i <= 2; i++) printf "%s keV (%.0f e-): %s, %s gain, CDS %.1f mV, %.2f %% from charge x that gain\n", \
+	      e[i], v["q" k[i] "_e"], (v["fl" k[i]] > 0.6 ? "flagged" : "NOT flagged"), (v["ga" k[i]] > 0.6 ? "low" : "high"), \
+	      v[c[i]], v[r[i]]; \
+	    printf "misses %d (0 expected: each event flagged, 5.9 keV in high gain, 22.2 keV in low gain)\n", v["misses"] }' $$D
 
 # The tests: measurement code (pytest), the sequencer's Icarus benches, then signoff on each
 # configuration in signoff/. Fails on any failure; SIGNOFF OPEN (all failures pending) passes.

@@ -21,7 +21,7 @@ cmp_thr: comparator thresholds in high-gain electrons, from slow charge ramps af
 *            | 11.1 RST, GSW, THR close (the sequencer's return to reset)
 *   frame 2  11.6 RST opens | 12.1..12.6 SRL | 12.7 GSW opens | 13.2 AZ closes | 14.2..14.7 SRH
 *            | 14.8 AZ opens | 14.9 THR opens | 15.0 THL closes | 15.1 ramp | 19.0 THL opens
-*            | 19.1 THH closes | 25.4 end
+*            | 19.1 THH closes | 25.4 fast ramp | 27.0 end
 * Each control: a 1.2 V PWL source with 1 ns edges through 1 kohm into a kit sg13g2_buf_1 on
 * VDDL (as the sequencer's output buffers), then into lc_front's level shifter. SS stays open
 * (the held levels do not enter the comparator's threshold).
@@ -30,15 +30,18 @@ cmp_thr: comparator thresholds in high-gain electrons, from slow charge ramps af
 * Ramps: current drawn out of DET into VDDA, as a charge event is, slow where a threshold can
 *   lie and fast between, with a 0.5 us pause after each fast part so that the channel has
 *   settled when the slow part starts (charge at the end of each segment):
-*     frame 1   4.7 ..  6.0 us  1354 e-/us  216.9 pA  1760 e-
-*               6.0 ..  6.5 us     0                  1760 e-
-*               6.5 .. 11.0 us   200 e-/us  32.04 pA  2660 e-   high threshold (THH)
+*     frame 1   4.7 ..  6.0 us  1615 e-/us  258.8 pA  2100 e-
+*               6.0 ..  6.5 us     0                  2100 e-
+*               6.5 .. 11.0 us   200 e-/us  32.04 pA  3000 e-   high threshold (THH)
 *     frame 2  15.1 .. 15.3 us  1000 e-/us  160.2 pA   200 e-
 *              15.3 .. 15.8 us     0                   200 e-
 *              15.8 .. 19.0 us    50 e-/us   8.011 pA  360 e-   event threshold (THL)
-*              19.0 .. 20.4 us  1000 e-/us  160.2 pA  1760 e-
-*              20.4 .. 20.9 us     0                  1760 e-
-*              20.9 .. 25.4 us   200 e-/us  32.04 pA  2660 e-   high threshold (THH)
+*              19.0 .. 20.4 us  1243 e-/us  199.1 pA  2100 e-
+*              20.4 .. 20.9 us     0                  2100 e-
+*              20.9 .. 25.4 us   200 e-/us  32.04 pA  3000 e-   high threshold (THH)
+*              25.4 .. 26.4 us  6000 e-/us 961.3 pA  9000 e-   past the follower's ceiling
+*   The slow parts span the thresholds at every corner with the capacitance corner crossed
+*   (event 210 to 260 e-, high 2320 to 2810 e-: signoff/lc_fringe.toml).
 *   The comparator lags a ramp by about 30 ns at 20 mV of overdrive (bench cmp_blk: delay_ns)
 *   and the channel by its own settling, so a ramp reads a threshold high by the rate times the
 *   lag: a few e- at 50 e-/us, more at 200 e-/us; both frames' high thresholds carry the same.
@@ -53,6 +56,12 @@ cmp_thr: comparator thresholds in high-gain electrons, from slow charge ramps af
 *   sfo_min_v       frame 2: SFO's lowest level in the 200 ns after THH closes (the plate step)
 *   out_hg0_v       frame 2: OUT at the ramp's start (the high-gain reset level, V_HG0)
 *   a_min_v         the lowest level of the comparator's node a from the first arming on
+*   hg_ceiling_v    frame 2: SFO's highest level after a fast ramp of 6000 e- more (25.4 to
+*                   26.4 us, 6000 e-/us; 27.0 us end): the follower's ceiling in high gain
+*   g_sfo_uv_e      frame 2: SFO's rise at the event threshold over its charge (uV/e-)
+*   hg_range_e      (hg_ceiling_v - SFO at the ramp's start) / g_sfo_uv_e: the high gain's range
+*   hg_range_ratio  hg_range_e / thr_hi_e (at least 1.1: no high-gain event clips before its
+*                   gain is chosen)
 *   Each threshold is printed only if COUT was low when its plate was armed (no false flag);
 *   in frame 1 COUT must also stay low over the empty wait with THL selected.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -120,16 +129,17 @@ vsss sss 0 0
 xa vdda vddl 0 det vthr vthl vthh rsts gsws srls srhs sss azs thrs thls thhs cout thr_chan
 
 * the charge ramps (1 ns edges)
-idet det vdda pwl(0 0 4.7u 0 4.701u 216.9p 6.0u 216.9p 6.001u 0 6.5u 0 6.501u 32.04p 11.0u 32.04p
+idet det vdda pwl(0 0 4.7u 0 4.701u 258.8p 6.0u 258.8p 6.001u 0 6.5u 0 6.501u 32.04p 11.0u 32.04p
 + 11.001u 0 15.1u 0 15.101u 160.2p 15.3u 160.2p 15.301u 0 15.8u 0 15.801u 8.011p 19.0u 8.011p
-+ 19.001u 160.2p 20.4u 160.2p 20.401u 0 20.9u 0 20.901u 32.04p 25.4u 32.04p)
++ 19.001u 199.1p 20.4u 199.1p 20.401u 0 20.9u 0 20.901u 32.04p 25.4u 32.04p
++ 25.401u 961.3p 26.4u 961.3p 26.401u 0)
 
 .control
 set num_threads=1
 save v(cout) v(xa.xch.sfo) v(xa.xch.out) v(xa.xch.xcmp.a) v(vddl) @idet[current]
 + i(v.xa.xcol.vmiref)
 * uic: from power-up with RST and GSW closed (docs/notes/op-with-open-switches.md)
-tran 1n 25.4u 0 10n uic
+tran 1n 27.0u 0 10n uic
 let vl = v(vddl)[0]
 meas tran iref_a avg i(v.xa.xcol.vmiref) from=2u to=4u
 let iref_ua = 1e6*iref_a
@@ -173,6 +183,18 @@ end
 if clo lt vl/2 & chi lt vl/2 & clob lt vl/2 & chib lt vl/2
   let thr_hi_hist_e = thr_hi_e - thr_hi_empty_e
   print thr_hi_hist_e
+end
+* the high gain's range: SFO's ceiling (its highest level once the fast ramp has driven the
+* channel past it) less its level at the ramp's start (V_HG0 at SFO), in electrons at the small-
+* signal gain at SFO that the event threshold's ramp gives, against the high threshold
+meas tran sfmax max v(xa.xch.sfo) from=25.4u to=27.0u
+let hg_ceiling_v = sfmax
+print hg_ceiling_v
+if clo lt vl/2 & chi lt vl/2
+  let g_sfo_uv_e = 1e6*(sflo - sf0)*1.602177e-19/qlo
+  let hg_range_e = (sfmax - sf0)*1e6/g_sfo_uv_e
+  let hg_range_ratio = hg_range_e/thr_hi_e
+  print g_sfo_uv_e hg_range_e hg_range_ratio
 end
 .endc
 .end

@@ -17,7 +17,7 @@
 * the lowest VDDA (2.97 V) and 1.13 V at the highest (3.63 V), where the mux's NMOS conducts it.
 * The thresholds are fixed in volts: in electrons they follow the channel's high gain, which
 * spreads about +-10 % over the corners (benches/cmp_thr.sp prints both at every corner).
-.param d_r=0.3 d_l=0.542 d_h=2.503
+.param d_r=0.1 d_l=0.310 d_h=2.697
 * The column's three threshold sources for one channel (or a set of channels on one VDDA):
 * VDDA minus each offset, through 10 kohm, with 50 fF of line on the threshold node.
 .subckt col_thr VDDA VSS VTHR VTHL VTHH

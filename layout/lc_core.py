@@ -47,8 +47,9 @@ from kit import LY, nm  # noqa: E402
 # theirs comes near their DET or x strips.
 # ---------------------------------------------------------------------------------------------
 MOS = {
-    # lc_csa xmamp: PMOS input device, gate area 1.2 um2 (Cgs near the 4 fF detector)
-    "mamp": ("pmosHV", 2.4, 0.5, 1, ("VDDA", "DET", "d1"), "up"),
+    # lc_csa xmamp: PMOS input device, gate area 2.4 um2 (flicker noise against the input's
+    # capacitance); two fingers of 2.4 um, the drain d1 between two VDDA source strips
+    "mamp": ("pmosHV", 4.8, 0.5, 2, ("VDDA", "DET", "d1"), "up"),
     # lc_csa xmcas: PMOS cascode, holds mamp's drain (d1) about 0.4 V below VDDA
     "mcas": ("pmosHV", 2.0, 0.5, 1, ("d1", "VCP", "OUT"), "up"),
     # lc_csa xmcasn: NMOS cascode of the load, w=36u l=1.5u; twelve fingers of 3 um (row height)
@@ -83,12 +84,12 @@ TAPS = {
 # MIM capacitors (cap_cmim): W, L (um), top plate net, bottom plate net. The MIM on x stands left
 # of the fringe block, its Metal5 plate on the VDDA left wall; the others stand in the MIM row.
 MIM = {
-    # lc_fb xcsh: shield of x to VDDA, 4 x 4 um (about 25 fF)
-    "csh": (4.0, 4.0, "x", "VDDA"),
+    # lc_fb xcsh: shield of x to VDDA, 10 x 10 um (about 150 fF)
+    "csh": (10.0, 10.0, "x", "VDDA"),
     # lc_sf xcres: SFO reservoir to VDDA, 8 x 8 um (about 96 fF)
     "cres": (8.0, 8.0, "SFO", "VDDA"),
-    # lc_csa xcout: noise-bandwidth capacitor from OUT to VSS, 10 x 10 um (about 150 fF)
-    "cout": (10.0, 10.0, "OUT", "VSS"),
+    # lc_csa xcout: noise-bandwidth capacitor from OUT to VSS, 16 x 16 um (about 380 fF)
+    "cout": (16.0, 16.0, "OUT", "VSS"),
 }
 # Fringe block. Fingers and spines are stacked Metal2, Metal3 and Metal4 of one net each (vias
 # along the spines), 0.2 um wide at 0.42 um space: Magic's sidewall coupling is k / (s + offset)
@@ -96,7 +97,7 @@ MIM = {
 # stacked finger gap. Each overlap was trimmed so that the extracted total, wiring and the
 # devices' own strips included, meets its aim (docs/extraction.md).
 C2_FINGERS, C2_OV = 4, 1.81   # x | DET field, fingers from x and DET in turn: C1 + C2 = 3.0 fF
-C1_OV = 1.48                  # one OUT finger under a DET finger: C1, DET to OUT, 0.6 fF
+C1_OV = 1.21                  # one OUT finger under a DET finger: C1, DET to OUT, 0.6 fF
 CCR_OV = 1.18                 # one RSTB finger between two DET fingers: RSTB to DET, 0.94 fF (V_LG0)
 # Channels: Metal3 tracks, one a net, from the row outward. TOP right of the block (OUT and
 # RSTB lowest: they leave the block below the top wall), TOPL left of the cluster, BOTTOM below.
@@ -237,7 +238,9 @@ for r, region in enumerate(ROW):
             xw = xs_x - WALL_GAP - SW               # VDDA left wall
             xs_d = xs_x + SW + nm(C2_OV) + 2 * FE   # DET spine
             xs_r = xs_d + SW + nm(max(C1_OV, CCR_OV)) + 2 * FE   # OUT spine below, RSTB above
-            x_o, x_r, x_v = xs_r + SW + 600, xs_r + SW + 1400, xs_r + SW + 2200   # exits
+            # exits, clear of the input device's far gate pad (DET) by over 1 um
+            x_e = max(xs_r + SW + 600, dev_box["mamp"][2] + 1200)
+            x_o, x_r, x_v = x_e, x_e + 800, x_e + 1600
             x = max(x, x_v + 150 + 2 * DEV_GAP)     # the next device's stubs clear the exits
     regions.append((rx0, x - DEV_GAP))
     if r < len(GAPS):
@@ -294,7 +297,11 @@ g, sh, bb = pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}, "csh")
 xsc = xs_x + SW // 2
 mx0, my0 = xsc - 310 - 300 - 600 - nm(w), y_z + 200     # plate 0.3 um left of the island
 top.add(gdstk.Reference(g, (mx0 / 1000, my0 / 1000)))
-yi = my0 + nm(l) // 2
+# an apron of its VDDA Metal5 plate, 2 um out on the three sides away from the island, under the
+# fringe of x's TopMetal1 and MIM plate, which would otherwise reach the substrate (VSS)
+pb = [b for b in sh[LY["Metal5"]]][0]
+rect("Metal5", mx0 + pb[0] - 2000, my0 + pb[1] - 2000, mx0 + pb[2], my0 + pb[3] + 2000)
+yi = min(my0 + nm(l) // 2, (y_z + ytop) // 2)   # the island on the x spine, whatever the MIM's height
 sq("Via4", xsc, yi, 95)
 sq("Metal5", xsc, yi, 310)
 sq("TopVia1", xsc, yi, 210)
@@ -383,7 +390,7 @@ v = boxes(ROW[1])
 # N+ Activ) under the zone and the block: DET and x see VDDA, not the substrate
 rect("NWell", v[0] - WELL_MARGIN, v[1] - WELL_MARGIN - WELL_DOWN, max(v[2], x_v + 150) + WELL_MARGIN,
      yt + SW + WELL_MARGIN)
-rect("NWell", min(x_cl, mx0 - 600), max(MOS[n][1] / MOS[n][3] for n in CLUSTER[:2]) * 1000 + NW_NPLUS,
+rect("NWell", min(x_cl, xsc - 310 - 300 - 600 - 4000 - 600), max(MOS[n][1] / MOS[n][3] for n in CLUSTER[:2]) * 1000 + NW_NPLUS,
      v[0], yt + SW + WELL_MARGIN)
 s = boxes(ROW[2])
 rect("NWell", s[0] - WELL_MARGIN, s[1] - WELL_MARGIN, s[2] + WELL_MARGIN, s[3] + WELL_MARGIN)

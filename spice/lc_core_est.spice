@@ -21,39 +21,39 @@
 * breaks the loop at OUT inside the core, loads the broken core with the same values.
 .subckt lc_core_metal VDDA VSS DET OUT SFO RSTB GSW VBN VCN x d1 n1
 * C1, high gain: the OUT finger under a DET finger, the reset switch's strips and the stubs
-xc1 DET OUT cparasitic c=0.603f
+xc1 DET OUT cparasitic c=0.604f
 * C2, added in low gain: the x and DET fingers of the fringe block (C1 + C2 = 3.0 fF)
-xc2 DET x cparasitic c=2.39f
+xc2 DET x cparasitic c=2.4f
 * the reset gate's coupling finger to IN, its spine, and the reset device's gate beside its DET
 * strip: with the reset switch's channel charge it sets V_LG0 (lc_fb's header)
-xccr RSTB DET cparasitic c=0.936f
+xccr RSTB DET cparasitic c=0.967f
 * IN (DET): its lines over the VDDA n-well; what is left to VSS is fringe to the substrate
 * through the well (Magic's model), over the 0.05 fF budget
-xcw_det_a DET VDDA cparasitic c=1.86f
-xcw_det_g DET VSS cparasitic c=0.104f
-xcw_det_d1 DET d1 cparasitic c=0.0507f
+xcw_det_a DET VDDA cparasitic c=2.11f
+xcw_det_g DET VSS cparasitic c=0.116f
+xcw_det_d1 DET d1 cparasitic c=0.107f
 * x: its spine and the shield MIM's plate; to VSS, the wiring over the substrate
-xcw_x_a x VDDA cparasitic c=2.3f
-xcw_x_g x VSS cparasitic c=1.02f
-xcw_x_out x OUT cparasitic c=0.0609f
-xcw_x_gsw x GSW cparasitic c=0.0253f
-xcw_x_vcn x VCN cparasitic c=0.0269f
-xcw_x_n1 x n1 cparasitic c=0.00479f
+xcw_x_a x VDDA cparasitic c=3.85f
+xcw_x_g x VSS cparasitic c=1.76f
+xcw_x_out x OUT cparasitic c=0.0643f
+xcw_x_gsw x GSW cparasitic c=0.0254f
+xcw_x_vcn x VCN cparasitic c=0.0401f
+xcw_x_n1 x n1 cparasitic c=0.00793f
 * OUT: its stubs, the channels' tracks and the OUT MIM's plate edges
-xcw_out_g OUT VSS cparasitic c=7.86f
-xcw_out_a OUT VDDA cparasitic c=2.11f
-xcw_out_rstb OUT RSTB cparasitic c=2.81f
+xcw_out_g OUT VSS cparasitic c=9.25f
+xcw_out_a OUT VDDA cparasitic c=2.12f
+xcw_out_rstb OUT RSTB cparasitic c=2.78f
 xcw_out_n1 OUT n1 cparasitic c=3.65f
-xcw_out_sfo OUT SFO cparasitic c=1.8f
-xcw_out_d1 OUT d1 cparasitic c=0.938f
+xcw_out_sfo OUT SFO cparasitic c=1.73f
+xcw_out_d1 OUT d1 cparasitic c=0.954f
 xcw_out_gsw OUT GSW cparasitic c=0.835f
 xcw_out_vcn OUT VCN cparasitic c=1.38f
 * SFO: the follower's stubs and the reservoir MIM's plate edges (the route to the holds and
 * the comparator is lc_front's)
-xcw_sfo_g SFO VSS cparasitic c=4.08f
+xcw_sfo_g SFO VSS cparasitic c=4.1f
 xcw_sfo_a SFO VDDA cparasitic c=2.8f
 * CSA inner nets: the input device's drain d1, the load's drain n1
-xcw_d1_a d1 VDDA cparasitic c=1.2f
+xcw_d1_a d1 VDDA cparasitic c=1.34f
 xcw_n1_g n1 VSS cparasitic c=6.02f
 xcw_n1_vcn n1 VCN cparasitic c=1.28f
 xcw_n1_vbn n1 VBN cparasitic c=0.513f

@@ -27,7 +27,7 @@
 * input device: gate area 1.2 um2 (Cgs about 4 fF, near the 4 fF detector, the thermal-noise optimum);
 * W/L = 4.8, gm/ID 5.2 at 10.5 uA (gm 55 uS, tt): strong inversion; its flicker noise, about 7 e-,
 * is the largest single term of the channel's noise (bench noise, flicker_e)
-xmamp d1 IN VDDA VDDA sg13_hv_pmos w=2.4u l=0.5u
+xmamp d1 IN VDDA VDDA sg13_hv_pmos w=4.8u l=0.5u
 * PMOS cascode: gate at VCP (VDDA-referred) holds mamp's drain 0.4 V below VDDA, so mamp's Vsd and
 * its Miller capacitance do not move with OUT or with a supply step
 xmcas OUT VCP d1 VDDA sg13_hv_pmos w=2u l=0.5u
@@ -45,5 +45,5 @@ xmload n1 VBN VSS VSS sg13_hv_nmos w=10u l=4u
 * where its wide-band thermal noise arises; it takes over from the 600 fF that sat on SFO
 * (bench noise: 8.5 / 10.6 e- at tt / fast_hot with 96 fF left on SFO, against 11.4 / 13.1
 * without it) and raises the reset loop's margin (bench loop, pm_reset_deg 59 -> 79 at tt)
-xcout OUT VSS cap_cmim w=10u l=10u
+xcout OUT VSS cap_cmim w=16u l=16u
 .ends lc_csa

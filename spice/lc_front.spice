@@ -40,6 +40,13 @@ xlsaz VDDA VDDL VSS AZ az_h az_b lc_ls
 xlsthr VDDA VDDL VSS THR thr_h thr_b lc_ls
 xlsthl VDDA VDDL VSS THL thl_h thl_b lc_ls
 xlsthh VDDA VDDL VSS THH thh_h thh_b lc_ls
+* the sensor's pad on DET, an estimate until the pixel is drawn: TopMetal2 only, at most 10 um
+* (a fine-pitch bump site), no TopMetal1 under it, over a Metal5 VDDA shield that reaches 8 um
+* past its edge. The kit's Magic tech gives TopMetal2 over Metal5 6.4 aF/um2 and 37 aF/um of
+* edge: about 2.1 fF for 10 um; budget 2.2 fF to VDDA and 16 aF to VSS (what the shield's far
+* edge leaves to the substrate)
+xcwpad_a DET VDDA cparasitic c=2.2f
+xcwpad_g DET VSS cparasitic c=0.016f
 * rst_h drives the sampling switch of the CSA load's bias in lc_bias
 xcwrsth rst_h VSS cparasitic c=1.5f
 * wire loads between the blocks (estimates: routes of 20 to 50 um in the pixel)
