@@ -20,7 +20,7 @@
 *   OUT and SFO are inner nets: probe them as v(x<inst>.out) and v(x<inst>.sfo).
 .include lc_bias.spice
 .include lc_core_est.spice
-.include lc_sh.spice
+.include lc_sh_est.spice
 .include lc_cmp.spice
 .include lc_ls.spice
 .subckt lc_front VDDA VDDL VSS DET IREF VTHR VTHL VTHH RST GSW SRL SRH SS AZ THR THL THH COUT

@@ -16,12 +16,14 @@ SIGNOFF_NETLIST's, the header first.
                   and pedestal
      cmp_m.sp     lc_cmp alone (VBN from lc_bias), SFO ramped through 50 kohm: both thresholds
                   (so Cth/Cc and the auto-zero's offset) and the delay
+     ../cmp_thr.sp the channel's threshold bench, whose thr_lo_e and thr_hi_e the model's own
+                  thresholds (from the parameters above) are compared with: thr_err_pct
      noise_m.sp   .noise of lc_bias + lc_core at SFO in high gain; the CDS weighting of
                   lobe_charge/cds.py at 1 ms and the thermal/flicker split of benches/noise_post.py;
                   the hold capacitor's value at the corner (for kT/C)
    A0 = -dOUT / dDET of the core's steps. C_in (DET's capacitance besides C1 and C2's loop) is an
-   estimate: the benches' 4 fF detector, DET's extracted wiring, the input device's gate (2 fF)
-   and C2 in series with x's 25 fF shield. Then C1 = (Q - C_in dDET) / (dOUT - dDET) in high gain,
+   estimate: the benches' 4 fF detector, the sensor pad's 2.2 fF (lc_front), DET's extracted
+   wiring, the input device's gate (4 fF) and C2 in series with x's 150 fF shield. Then C1 = (Q - C_in dDET) / (dOUT - dDET) in high gain,
    and C1 + C2 the same in low gain (docs/notes/model-bench.md: C1 and C_in cannot be told apart
    by charge steps). The extracted C1 and C2 of SIGNOFF_NETLIST are printed beside them.
 2. The parameters go to $SIGNOFF_DIR/model_params.txt.
@@ -265,8 +267,9 @@ WIN_EVENT = 10000  # cycles: the product's 1 ms event window
 WIN_FIXED = 12  # cycles: the fixed-gain frames, as the channel decks
 DELAY_FIXED_NS = 400.0  # arrival after arming in the fixed-gain frames (edge R + 43)
 C_DET = 4e-15  # F: the benches' detector
-C_GATE_EST = 2e-15  # F: estimate of the input device's gate capacitance (1.2 um2 of hv gate)
-C_X_EST = 25e-15  # F: x's shield (MIM 4 x 4 um), in series with C2 in high gain
+C_GATE_EST = 4e-15  # F: estimate of the input device's gate capacitance (2.4 um2 of hv gate)
+C_X_EST = 150e-15  # F: x's shield (MIM 10 x 10 um), in series with C2 in high gain
+C_PAD = 2.216e-15  # F: the sensor pad's estimate on DET in spice/lc_front.spice (2.2 fF to VDDA, 16 aF to VSS)
 
 
 def photons(rng, count, energy_ev):
@@ -295,7 +298,7 @@ def main():
     drop = subckt_names(net_text)
     d = read_thresholds()
 
-    decks = ["chan_hg.sp", "chan_lg.sp", "core_m.sp", "sh_m.sp", "cmp_m.sp", "noise_m.sp"]
+    decks = ["chan_hg.sp", "chan_lg.sp", "core_m.sp", "sh_m.sp", "cmp_m.sp", "noise_m.sp", "../cmp_thr.sp"]
     paths = {name: write_deck(name, folder, header, netlist, drop) for name in decks}
     with ThreadPoolExecutor(THREADS) as pool:
         jobs = {name: pool.submit(run_ngspice, paths[name], folder) for name in decks}
@@ -309,6 +312,7 @@ def main():
     nz = figures(logs["noise_m.sp"], ["op_error_mv", "gain_v_e", "gain_flat_pct", "temp_c", "hold_c_f"])
     chan = {g: figures(logs[f"chan_{g}.sp"], ["gain1", "gain2", "q_e", "cds_ped_mv", "cds_sig_mv", "gain_uv_e"])
             for g in ("hg", "lg")}
+    thr = figures(logs["../cmp_thr.sp"], ["thr_lo_e", "thr_hi_e"])
     if abs(nz["temp_c"] - temp_c) > 0.01:
         raise BenchError(f"the noise run ran at {nz['temp_c']} C, the corner is at {temp_c} C")
     for g, level in (("hg", 0), ("lg", 1)):
@@ -327,7 +331,7 @@ def main():
             other = w[2] if w[1].lower() == "det" else w[1]
             if other.lower() not in ("out", "x"):
                 det_other += float(w[3])
-    c_in = C_DET + det_other + C_GATE_EST + c2_net * C_X_EST / (c2_net + C_X_EST)
+    c_in = C_DET + C_PAD + det_other + C_GATE_EST + c2_net * C_X_EST / (c2_net + C_X_EST)
     dh, dl = -core["ddet_hg"], -core["ddet_lg"]
     if not (dh > 0 and dl > 0):
         raise BenchError(f"core_m: DET did not fall with a charge ({core['ddet_hg']}, {core['ddet_lg']} V)")
@@ -387,6 +391,9 @@ def main():
             raise BenchError(f"model run gain_{g}: a frame without its sample or in the wrong gain")
         model[g] = 1e6 * (rows[1, 6] - rows[0, 6]) / rows[1, 2]
     err = {g: 100 * abs(model[g] - chan[g]["gain_uv_e"]) / chan[g]["gain_uv_e"] for g in ("hg", "lg")}
+    # the model's thresholds in electrons (its own, from the block parameters) against the channel's
+    # (benches/cmp_thr.sp on the same netlist): the worse of both, in %
+    thr_err = {k: 100 * abs(res["ka_hg_1"][1][m] - thr[k]) / thr[k] for k, m in (("thr_lo_e", "thl_e"), ("thr_hi_e", "thh_e"))}
 
     from lobe_charge.spectrum import fwhm  # noqa: E402
     hg_rows = np.vstack([res["ka_hg_1"][0], res["ka_hg_2"][0]])
@@ -421,6 +428,9 @@ def main():
         fmt("c_hold_ff", p["c_hold"] * 1e15), fmt("thr_lo_mv", cmp_["thr_lo_v"] * 1e3), fmt("thr_hi_mv", cmp_["thr_hi_v"] * 1e3),
         fmt("th_k", p["th_k"]), fmt("th_off_mv", p["th_off"] * 1e3), fmt("t_cmp_ns", p["tcmp"] * 1e9),
         fmt("model_thl_e", truth["thl_e"]), fmt("model_thh_e", truth["thh_e"]),
+        fmt("chan_thr_lo_e", thr["thr_lo_e"]), fmt("chan_thr_hi_e", thr["thr_hi_e"]),
+        fmt("thr_err_pct", max(thr_err.values())), fmt("thr_lo_err_pct", thr_err["thr_lo_e"]),
+        fmt("thr_hi_err_pct", thr_err["thr_hi_e"]),
         fmt("noise_th_e", p["noise_th_e"]), fmt("noise_fl_e", p["noise_fl_e"]),
         fmt("noise_ktc_e", math.sqrt(2 * 1.380649e-23 * p["temp_k"] / p["c_hold"]) / (nz["gain_v_e"] * p["hs_gain"])),
         fmt("leak_e_ms", p["leak_e_per_s"] * 1e-3),
