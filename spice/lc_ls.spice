@@ -1,13 +1,12 @@
 * lc_ls - 1.2 V logic to VDDA level shifter (one per sequencer control of the channel)
 *
-* Performance (bench benches/ls.sp, input from a kit sg13g2_buf_1 on VDDL, each output
-* loaded with 10 fF of switch gates plus 5 fF of wire; figures at tt / slow_cold / fast_hot):
+* Performance (bench benches/ls/delay.sp, signoff/lc_ls.toml, extracted; input from a kit
+* sg13g2_buf_1 on VDDL, each output loaded as in the channel; figures below):
 *   supplies      VDDA 3.3 V +-10 %, VDDL 1.2 V +-10 %
-*   static        no bias current; VDDA leakage only (ls_idle_na)
-*   delay         IN 50 % to OUT/OUTB 50 %, worst of both edges (ls_delay_ns)
-*   edges         10-90 % of OUT and OUTB, worst of both edges (ls_rise_ns)
+*   static        no bias current; VDDA leakage only (benches/ls.sp: ls_idle_na)
+*   delay         IN 50 % to OUT/OUTB 50 %, worst of both edges (delay.delay_ns)
+*   order         OUTB rises before OUT falls when IN falls (delay.skew_fall_ns)
 *   swing         OUT and OUTB rail to rail, VSS to VDDA
-*   See the figures table at the end of this header for the numbers of the last run.
 *
 * Topology: an lv inverter on VDDL makes the complement inb of IN; two hv NMOS pull-downs,
 * driven by IN and inb at 1.2 V, flip a cross-coupled hv PMOS pair (nodes xb, x) on VDDA;
@@ -17,38 +16,13 @@
 * Vgs = 1.08 V must sink more than the cross-coupled PMOS sources at Vsg = 2.97 V, so the
 * pull-downs are wide and minimum length and the latch PMOS narrow and long.
 *
+* This file is the drawn cell's LVS schematic and holds devices only (layout/lc_ls.py draws
+* it; the devices are lc_ls_dev in spice/lc_ls_parts.spice). The drawn metal of inb, xb, x,
+* OUT and OUTB is simulated from the extracted layout (signoff/lc_ls.toml), or on the schematic
+* from spice/lc_ls_est.spice, which defines lc_ls again with the same devices and that metal.
+*
 * Ports: VDDA VDDL VSS IN OUT OUTB  (IN: 1.2 V logic; OUT = IN at VDDA level; OUTB = not IN)
-
+.include lc_ls_parts.spice
 .subckt lc_ls VDDA VDDL VSS IN OUT OUTB
-* --- complement of IN on the 1.2 V side (lv only: its gate and drains see at most VDDL)
-* lv: 1.2 V node; 2x the NMOS for a centred trip point
-xminvp inb IN VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u
-* lv: 1.2 V node; drives only the gate of mdnb
-xminvn inb IN VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-* --- hv pull-downs, gates at 1.2 V logic levels
-* wide, min L: at Vgs 1.08 V (ss, -40 C) it beats mupa
-xmdna xb IN  VSS VSS sg13_hv_nmos w=2u l=0.45u
-* same as mdna, symmetric latch
-xmdnb x  inb VSS VSS sg13_hv_nmos w=2u l=0.45u
-* --- cross-coupled hv PMOS latch on VDDA
-* narrow and long: weak against mdna, still pulls xb to VDDA
-xmupa xb x  VDDA VDDA sg13_hv_pmos w=0.3u l=1u
-* same as mupa
-xmupb x  xb VDDA VDDA sg13_hv_pmos w=0.3u l=1u
-* --- output inverters on VDDA: clean edges into the switch gates
-* edge below 10 ns into 15 fF at ss with margin
-xmopp OUT  xb VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u
-* ~half the PMOS width (hv mobility ratio ~2.5)
-xmopn OUT  xb VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
-* as mopp
-xmobp OUTB x  VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u
-* as mopn
-xmobn OUTB x  VSS  VSS  sg13_hv_nmos w=0.6u l=0.45u
-* --- wire-load estimates on the internal nodes
-* short local wire
-xcinb inb VSS cparasitic c=1f
-* latch node wire
-xcxb  xb  VSS cparasitic c=1.5f
-* latch node wire
-xcx   x   VSS cparasitic c=1.5f
+xdev VDDA VDDL VSS IN OUT OUTB inb xb x lc_ls_dev
 .ends lc_ls
