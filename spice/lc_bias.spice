@@ -5,6 +5,23 @@
 * diode from VDDA, so VCP and VBP move with VDDA one for one (supply referencing). The comparator
 * takes VBN (its loads are NMOS unit sinks).
 *
+* Delivered currents (bench benches/bias/currents.sp under `signoff run signoff/lc_bias.toml`,
+* the drawn cell extracted, 2026-12-23; IREF from the column source, each output loaded by the
+* device that it biases in the channel; tt / slow_cold / fast_hot):
+*   CSA load at VBNS, reset on   csa_ua       10.48 / 10.34 / 10.55 uA
+*   the same, VBNS held          csa_held_ua  10.35 / 10.25 / 10.38 uA (vbns_step_mv -2.0 /
+*                                             -1.3 / -2.8 mV: the switch's charge as it opens)
+*   follower source at VBP       sf_ua        1.97 / 1.93 / 2.00 uA
+*   comparator stage at VBN      cmp_ua       1.003 / 1.001 / 1.005 uA
+*   worst error against 10, 2, 1 uA: err_pct 4.8 / 3.5 / 5.5 % (row bias_currents, at most 10);
+*   the schematic (devices only) gives the same to 0.03 uA
+* The drawn cell (layout/lc_bias.py): 33.6 x 17.3 um, the MIMs over the channel of tracks.
+*
+* This file is the drawn cell's LVS schematic and holds devices only (layout/lc_bias.py draws
+* it; the devices are lc_bias_dev in spice/lc_bias_parts.spice). The drawn metal is simulated
+* from the extracted layout (signoff/lc_bias.toml), or on the schematic from
+* spice/lc_bias_est.spice, which defines lc_bias again with the same devices and that metal.
+*
 * Ports: VDDA VSS IREF RST VBN VBNS VCN VCP VBP
 *   IREF  1 uA flowing into the pin (bench or column bias)
 *   RST   the reset control at VDDA level (lc_ls OUT, high = reset on)
@@ -14,43 +31,7 @@
 *   VCN   NMOS cascode gate, about 1.0 V
 *   VCP   PMOS cascode gate, about VDDA - 1.4 V
 *   VBP   PMOS unit gate: w=1u l=4u carries 1 uA (follower source)
+.include lc_bias_parts.spice
 .subckt lc_bias VDDA VSS IREF RST VBN VBNS VCN VCP VBP
-* reference diode: the NMOS unit, long L for matching with the CSA load (w=10u l=4u)
-xmrefn VBN VBN VSS VSS sg13_hv_nmos w=1u l=4u
-* IREF enters the diode through the kit's rppd (about 2 kohm), the pin's series element
-xriref IREF VBN VSS rppd w=0.5u l=0.5u
-* two NMOS unit sinks, 1 uA each, feed the PMOS diodes below
-xmsnp VBP VBN VSS VSS sg13_hv_nmos w=1u l=4u
-xmsncp VCP VBN VSS VSS sg13_hv_nmos w=1u l=4u
-* PMOS unit diodes w=1u l=4u (Vsg about 1.1 V at 1 uA)
-xmdp VBP VBP VDDA VDDA sg13_hv_pmos w=1u l=4u
-* VCP: a weak PMOS diode, w=1u l=20u, Vsg about 1.4 V at 1 uA: the PMOS cascode's gate, so that the
-* input device keeps a Vsd of about 0.4 V
-xmdcp VCP VCP VDDA VDDA sg13_hv_pmos w=1u l=20u
-* VCN: 1 uA from a PMOS unit into a weak NMOS diode, w=1u l=12u, Vgs about 1.0 V
-xmscn VCN VBP VDDA VDDA sg13_hv_pmos w=1u l=4u
-xmdcn VCN VCN VSS VSS sg13_hv_nmos w=1u l=12u
-* decoupling, MIM 3 x 3 um (about 14 fF) each: PMOS gates to VDDA (they must follow VDDA),
-* NMOS gates to VSS; they also take up the kick of the switching channel
-xcdbp VBP VDDA cap_cmim w=3u l=3u
-xcdcp VCP VDDA cap_cmim w=3u l=3u
-xcdbn VBN VSS cap_cmim w=3u l=3u
-xcdcn VCN VSS cap_cmim w=3u l=3u
-* Sampled load bias. The CSA's load mirrors VBN 10x, so the noise of the reference diode and of
-* the column's source that feeds IREF reaches the CSA's output as 10x their current noise: with
-* a true 1 uA this was 80 % of the channel's noise, 17.6 to 21.3 e- in all (bench noise's split
-* by device). The load's gate is therefore sampled: the switch conducts while the reset is on
-* and opens with it, so from V_LG0 to the signal sample the load's gate holds one value and its
-* noise sample, frozen, falls out of the CDS (bench noise: 9.3 e- at tt, from 19.7). Hold
-* capacitance: the load's own gate (40 um2, about 0.2 pF) and the MIM below. Droop: the switch's junction leakage, about 1 fA at 60 C,
-* moves VBNS by about 5 uV in the 1 ms window (bench window prints the drift).
-* switch: minimum NMOS, its channel charge (about 0.3 fC) moves VBNS by about 1.5 mV once per
-* frame, a fixed offset of the load current that the reset level absorbs
-xmsbn VBNS RST VBN VSS sg13_hv_nmos w=0.3u l=0.45u
-* hold capacitor on VSS (the load's source), MIM 12 x 12 um (about 215 fF). A held gate follows
-* the load's drain through its Cgd, which adds gm * Cgd / C(VBNS) to the load's output
-* conductance: with the gate alone (about 0.2 pF) the CSA's A0 fell from 72 to 64 dB; with this
-* MIM and the CSA's long cascode it is 69.2 to 70.7 dB over the corners (bench loop, a0_db;
-* 8 x 8 um gave 66.2 at tt; 16 x 16 um with the short cascode 65.9 at fast_hot)
-xcdbns VBNS VSS cap_cmim w=12u l=12u
+xdev VDDA VSS IREF RST VBN VBNS VCN VCP VBP lc_bias_dev
 .ends lc_bias
