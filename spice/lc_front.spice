@@ -18,11 +18,11 @@
 *   IREF     1 uA bias current into the pin
 *   VTHR/L/H comparator reference, event threshold and high threshold voltages (bench or column)
 *   OUT and SFO are inner nets: probe them as v(x<inst>.out) and v(x<inst>.sfo).
-.include lc_bias.spice
+.include lc_bias_est.spice
 .include lc_core_est.spice
 .include lc_sh_est.spice
 .include lc_cmp.spice
-.include lc_ls.spice
+.include lc_ls_est.spice
 .subckt lc_front VDDA VDDL VSS DET IREF VTHR VTHL VTHH RST GSW SRL SRH SS AZ THR THL THH COUT
 + HRL HRH HS
 xbias VDDA VSS IREF rst_h vbn vbns vcn vcp vbp lc_bias

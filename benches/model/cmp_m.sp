@@ -1,8 +1,8 @@
 cmp_m: lc_cmp alone, its thresholds and delay for the channel model (model bench)
 * The comparator with VBN from lc_bias (fed by the column source, benches/column.inc), its
 * thresholds VDDA - d from benches/thresholds.inc (10 kohm and 50 fF of line each), its controls
-* at 1.2 V levels (1 ns edges) through 1 kohm into lc_ls level shifters (1.5 fF of line on each
-* output), COUT into a kit buffer plus 3 fF of wire. SFO comes from a PWL source through 50 kohm
+* at 1.2 V levels (1 ns edges) through 1 kohm and a kit sg13g2_buf_1 into lc_ls level shifters
+* (1.5 fF of line on each output), COUT into a kit buffer plus 3 fF of wire. SFO comes from a PWL source through 50 kohm
 * (about the follower's output resistance) with the follower's 96 fF reservoir (kit MIM 8 x 8 um
 * on VDDA) and 3 fF of wire; SFO rests at 1.8 V.
 * Sequence (us, the sequencer's order: AZ closes, AZ opens, THR opens, the plate's switch closes):
@@ -18,6 +18,7 @@ cmp_m: lc_cmp alone, its thresholds and delay for the channel model (model bench
 .include $ROOT/spice/lc_bias.spice
 .include $ROOT/spice/lc_cmp.spice
 .include $ROOT/spice/lc_ls.spice
+.include $ROOT/spice/lc_sf.spice
 .include $ROOT/benches/column.inc
 .include $ROOT/benches/thresholds.inc
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -26,9 +27,13 @@ vvddl vddl 0 {vddl}
 xcol vdda 0 iref col_iref
 xbias vdda 0 iref 0 vbn vbns vcn vcp vbp lc_bias
 xthr vdda 0 vthr vthl vthh col_thr
-vsf sf0 0 pwl(0 1.8 2.5u 1.8 7.5u 1.95 8.0u 1.8 10.0u 1.8 20.0u 2.6 20.5u 1.8 22.5u 1.8 22.6u 2.2)
-rsf sf0 sfo 50k
-xres sfo vdda cap_cmim w=8u l=8u
+* SFO from the channel's own follower (lc_sf, biased by lc_bias's VBP, its 96 fF reservoir), its
+* input OUT driven from a PWL source through 10 kohm with OUT's 384 fF MIM to VSS: SFO rests about
+* 0.8 V above OUT, at about 1.8 V; its ramps are the source's times the follower's gain
+vsf sf0 0 pwl(0 1.0 2.5u 1.0 7.5u 1.15 8.0u 1.0 10.0u 1.0 20.0u 1.8 20.5u 1.0 22.5u 1.0 22.6u 1.4)
+rsf sf0 out 10k
+xcout out 0 cap_cmim w=16u l=16u
+xsf vdda 0 out sfo vbp lc_sf
 xwsfo sfo 0 cparasitic c=3f
 .param hi={vddl}
 vazs azs 0 pwl(0 0 0.3u 0 0.301u {hi} 1.9u {hi} 1.901u 0 8.4u 0 8.401u {hi} 9.4u {hi} 9.401u 0
@@ -37,10 +42,17 @@ vtrs trs 0 pwl(0 {hi} 2.0u {hi} 2.001u 0 8.3u 0 8.301u {hi} 9.5u {hi} 9.501u 0 2
 + 20.701u {hi} 21.9u {hi} 21.901u 0)
 vtls tls 0 pwl(0 0 2.1u 0 2.101u {hi} 8.2u {hi} 8.201u 0 22.0u 0 22.001u {hi})
 vths ths 0 pwl(0 0 9.6u 0 9.601u {hi} 20.6u {hi} 20.601u 0)
-razs azs az 1k
-rtrs trs tr 1k
-rtls tls tl 1k
-rths ths th 1k
+* each control through 1 kohm into a kit buffer on VDDL, as the sequencer's outputs reach the
+* channel's level shifters (benches/channel.inc): the shifters' edges, and so the auto-zero
+* switch's and its dummy's timing, are then the channel's
+razs azs aza 1k
+xbaz az aza vddl 0 sg13g2_buf_1
+rtrs trs tra 1k
+xbtr tr tra vddl 0 sg13g2_buf_1
+rtls tls tla 1k
+xbtl tl tla vddl 0 sg13g2_buf_1
+rths ths tha 1k
+xbth th tha vddl 0 sg13g2_buf_1
 xlsaz vdda vddl 0 az az_h az_b lc_ls
 xlstr vdda vddl 0 tr thr_h thr_b lc_ls
 xlstl vdda vddl 0 tl thl_h thl_b lc_ls
