@@ -32,19 +32,17 @@ noise: high-gain noise at the held node HS, .noise at the integration point (CDS
 *    Prints op_error_mv = 1000 |OUT(op) - OUT(transient)|; above 10 mV nothing else is printed
 *    and no spectrum is written, so the post step fails.
 * 3. .noise at HS under `set sqrnoise` (V^2/Hz, each source kept), 1 Hz .. 10 GHz, 20 points a
-*    decade. Checks: the spectrum is positive everywhere and no closed switch's contribution is
-*    negative (the kit trap of negative thermal noise in a fully-on switch): SS's NMOS and
-*    PMOS, THL's NMOS and PMOS and the AZ switch's dummy, by name; their least value is
-*    printed as sw_noise_min (V^2/Hz). The post step checks every source of every device (the
-*    gain switch's dummy in lc_core too) without naming devices, so that its check survives
-*    the renumbering of an extracted netlist. Written for benches/noise_post.py:
+*    decade. Checks: the spectrum is positive everywhere; the post step checks that no
+*    source of any device is negative (the kit trap of negative thermal noise in a fully-on
+*    switch: SS's halves, THL's, the auto-zero dummy, the gain switch's dummy) without naming
+*    devices, so that its check holds on the extracted blocks, whose devices are renumbered. Written for benches/noise_post.py:
 *    noise_onoise.txt (the spectrum in V/sqrt(Hz)) and noise_sources.raw (the whole spectra
 *    plot, every device's sources, binary, about 4 MB in the run folder), from which the post
 *    step takes the thermal/flicker split and in which it rejects any negative source.
 * 4. Gain to HS: .ac of a unit current out of DET; noise_gain_v_e = |v(hs)| 2 pi f q at
 *    3.16 kHz, where the channel is an integrator into C1 times the follower (the response
 *    between 316 Hz and 31.6 kHz must stay within 0.1 %, gain_flat_pct).
-* Prints: op_error_mv, servo_t_1hz, sw_noise_min, gain_flat_pct, noise_gain_v_e (V/e- at HS),
+* Prints: op_error_mv, servo_t_1hz, gain_flat_pct, noise_gain_v_e (V/e- at HS),
 * hold_c_f (the signal hold capacitor's cap_cmim, F, as the model gives it at the corner) and
 * temp_c (the temperature the devices ran at, C). The post step prints hg_erms, thermal_e,
 * flicker_e, ktc_e. Schematic; ngspice .noise sees neither reset nor CDS: the CDS weighting
@@ -116,6 +114,11 @@ vphrh phrh 0 dc 1.8
 lphrh phrh hrh 1e26
 vpbs pbs 0 dc 0.6
 lpbs pbs xch.vbns 1e26
+* the hold capacitor's value at the corner, for kT/C: a copy of lc_sh's cap_cmim (8.1 x 8.1 um),
+* read by name (the drawn lc_sh is simulated from its extraction, whose devices are renumbered);
+* it hangs from a node of its own, tied to VSS through 1 ohm, and touches nothing else
+xchref cref 0 cap_cmim w=8.1u l=8.1u
+rcref cref 0 1
 * the simulator's temperature, read back as a node voltage
 btemp ptemp 0 v=temper
 .control
@@ -146,7 +149,7 @@ op
 set opplot = $curplot
 let op_error_mv = 1000*abs(v(xch.out) - {$tranplot}.out_t)
 let temp_c = v(ptemp)
-let hold_c_f = @c.xch.xsh.xss.xch.c1[capacitance]
+let hold_c_f = @c.xchref.c1[capacitance]
 let iref_ua = 1e6*i(v.xcol.vmiref)
 print iref_ua
 print op_error_mv
@@ -164,21 +167,13 @@ noise v(hs) idet dec 20 1 10g 1
 * the spectra are the plot before the integrated one
 setplot previous
 set noiseplot = $curplot
-let sw_noise_min = vecmin(onoise_n.xch.xsh.xss.xmn.nsg13_hv_nmos)
-let sw_noise_min = min(sw_noise_min, vecmin(onoise_n.xch.xsh.xss.xmp.nsg13_hv_pmos))
-let sw_noise_min = min(sw_noise_min, vecmin(onoise_n.xch.xcmp.xin.xmtln.nsg13_hv_nmos))
-let sw_noise_min = min(sw_noise_min, vecmin(onoise_n.xch.xcmp.xin.xmtlp.nsg13_hv_pmos))
-let sw_noise_min = min(sw_noise_min, vecmin(onoise_n.xch.xcmp.xaz.xmazd.nsg13_hv_pmos))
 let s_min = vecmin(onoise_spectrum)
-print sw_noise_min
 set pass = 0
-if sw_noise_min >= 0
-  if s_min > 0
-    set pass = 1
-  end
+if s_min > 0
+  set pass = 1
 end
 if $pass = 0
-  echo "noise: a closed switch's noise or the output spectrum is negative somewhere: no figures"
+  echo "noise: the output spectrum is not positive everywhere: no figures"
   set ok = 0
 end
 let onoise_rt = sqrt(abs(onoise_spectrum))
@@ -219,7 +214,7 @@ if $ok = 1
   setplot $noiseplot
   set wr_singlescale
   wrdata noise_onoise.txt onoise_rt
-  unlet onoise_rt sw_noise_min s_min
+  unlet onoise_rt s_min
   set filetype=binary
   write noise_sources.raw
   setplot $acplot

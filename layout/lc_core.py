@@ -84,8 +84,8 @@ TAPS = {
 # MIM capacitors (cap_cmim): W, L (um), top plate net, bottom plate net. The MIM on x stands left
 # of the fringe block, its Metal5 plate on the VDDA left wall; the others stand in the MIM row.
 MIM = {
-    # lc_fb xcsh: shield of x to VDDA, 10 x 10 um (about 150 fF)
-    "csh": (10.0, 10.0, "x", "VDDA"),
+    # lc_fb xcsh: shield of x to VDDA, 12 x 12 um (about 220 fF)
+    "csh": (12.0, 12.0, "x", "VDDA"),
     # lc_sf xcres: SFO reservoir to VDDA, 8 x 8 um (about 96 fF)
     "cres": (8.0, 8.0, "SFO", "VDDA"),
     # lc_csa xcout: noise-bandwidth capacitor from OUT to VSS, 16 x 16 um (about 380 fF)

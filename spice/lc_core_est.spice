@@ -33,15 +33,15 @@ xcw_det_a DET VDDA cparasitic c=2.11f
 xcw_det_g DET VSS cparasitic c=0.116f
 xcw_det_d1 DET d1 cparasitic c=0.107f
 * x: its spine and the shield MIM's plate; to VSS, the wiring over the substrate
-xcw_x_a x VDDA cparasitic c=3.85f
-xcw_x_g x VSS cparasitic c=1.76f
-xcw_x_out x OUT cparasitic c=0.0643f
-xcw_x_gsw x GSW cparasitic c=0.0254f
-xcw_x_vcn x VCN cparasitic c=0.0401f
-xcw_x_n1 x n1 cparasitic c=0.00793f
+xcw_x_a x VDDA cparasitic c=3.65f
+xcw_x_g x VSS cparasitic c=1.95f
+xcw_x_out x OUT cparasitic c=0.065f
+xcw_x_gsw x GSW cparasitic c=0.0251f
+xcw_x_vcn x VCN cparasitic c=0.0454f
+xcw_x_n1 x n1 cparasitic c=0.00768f
 * OUT: its stubs, the channels' tracks and the OUT MIM's plate edges
 xcw_out_g OUT VSS cparasitic c=9.25f
-xcw_out_a OUT VDDA cparasitic c=2.12f
+xcw_out_a OUT VDDA cparasitic c=2.14f
 xcw_out_rstb OUT RSTB cparasitic c=2.78f
 xcw_out_n1 OUT n1 cparasitic c=3.65f
 xcw_out_sfo OUT SFO cparasitic c=1.73f

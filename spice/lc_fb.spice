@@ -61,5 +61,5 @@ xmdgn dg GSW VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 * VSS (the switch's and the dummy's junctions, about 1.3 fF drawn, and 0.7 fF of wiring) makes
 * it lag a VDDA step; the lag reaches OUT through C2 / C1. With 2 x 2 um (6.3 fF) a 10 mV step
 * moved the high-gain CDS by 27 e- on the extracted core, 16 e- with 4 x 4 um (supply_step)
-xcsh x VDDA cap_cmim w=10u l=10u
+xcsh x VDDA cap_cmim w=12u l=12u
 .ends lc_fb
