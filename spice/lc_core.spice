@@ -3,7 +3,7 @@
 * Supply VDDA 3.3 V +-10 %, 12.5 uA at tt (CSA 10.5, follower 2.0: loop bench's operating point).
 * High gain 263 uV/e- at the held CDS at every corner, low gain 53 uV/e- at tt (benches hg_gain
 * and lg_lin on the extracted layout, 2026-12-23); SFO follows OUT with gain about 0.98. The
-* drawn cell: 113 x 35 um (build/gds/lc_core.gds), MIMs 150 fF on OUT, 96 fF on SFO, 25 fF on x.
+* drawn cell: 119.5 x 40.5 um (build/gds/lc_core.gds), MIMs 384 fF on OUT, 96 fF on SFO, 220 fF on x.
 *
 * This file is the layout's LVS schematic and holds devices only (layout/lc_core.py draws it).
 * What the layout adds as metal, the fringe capacitors C1 and C2, the reset-gate coupling and

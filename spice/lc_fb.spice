@@ -13,8 +13,9 @@
 * 2.97 V (bench hg_gain, extracted; signoff/lc_fringe.toml, schematic with the drawn metal).
 * Gain switch: NMOS-led, since a PMOS on a VDDA n-well cannot conduct at x = V_LG0 (about 1 V).
 * Its dummy, clocked after the switch has opened, takes back the charge that the switch leaves
-* on x when it opens; what is left moves OUT by C2/(C2+Cx) * q_x / C1 (Cx: the 25 fF shield and
-* the wiring): V_HG0 - V_LG0 = 17 to 21 mV over the corners, 16 to 23 mV over 8 mismatch
+* on x when it opens; what is left moves OUT by C2/(C2+Cx) * q_x / C1 (Cx: the 220 fF shield and
+* the wiring): V_HG0 - V_LG0 = 21 to 27 mV over the corners (x's 12 x 12 um shield; 17 to 21 mV with the
+* earlier 4 x 4 um one), 16 to 23 mV over 8 mismatch
 * samples at tt (with the earlier 0.55u reset switch) (bench hg_gain, hg0_step_mv, extracted).
 * Supply referencing: every capacitance of IN and x goes to VDDA where it can (reset switch well
 * and off-state gate at VDDA, x's MIM shield on VDDA), so a VDDA step moves IN and x together
@@ -42,8 +43,9 @@ xmrst OUT RSTB IN VDDA sg13_hv_pmos w=0.3u l=1.3u
 * gain switch: NMOS w=0.6u (twice the minimum width). With sub-ns edges from lc_ls most of its
 * channel charge leaves through OUT, which the loop holds, so its length sets the share that
 * lands on x against what the gated dummy below takes back: l=0.55u gives V_HG0 - V_LG0 = 20,
-* 18, 18 mV at tt, slow_cold, fast_hot on the extracted core with x's 4 x 4 um shield (bench
-* hg_gain; 0.7u gave 50 to 58 mV, 0.8u 56 to 87). On-resistance about 25 kohm
+* 18, 18 mV at tt, slow_cold, fast_hot on the extracted core with x's 4 x 4 um shield, 20.6 /
+* 24.2 / 27.4 mV with the 12 x 12 um one and the wider input device (bench hg_gain; 0.7u gave 50
+* to 58 mV, 0.8u 56 to 87 with 4 x 4). On-resistance about 25 kohm
 xmgsw OUT GSW x VSS sg13_hv_nmos w=0.6u l=0.55u
 * dummy: minimum NMOS w=0.3u l=0.45u, source and drain on x, clocked by dg, which rises only after
 * GSW has fallen (below): the charge that the opening switch leaves on floating x (its channel's
@@ -57,9 +59,12 @@ xmdgp dg GSW GSWB VDDA sg13_hv_pmos w=0.3u l=2u
 * pull-down: strong against the pull-up, so dg stays low until GSW is under about 1 V, below the
 * level at which the switch turns off (x + Vt, about 2 V)
 xmdgn dg GSW VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-* shield of x: MIM 4 x 4 um to VDDA (about 25 fF). In high gain x floats, and its capacitance to
-* VSS (the switch's and the dummy's junctions, about 1.3 fF drawn, and 0.7 fF of wiring) makes
-* it lag a VDDA step; the lag reaches OUT through C2 / C1. With 2 x 2 um (6.3 fF) a 10 mV step
-* moved the high-gain CDS by 27 e- on the extracted core, 16 e- with 4 x 4 um (supply_step)
+* shield of x: MIM 12 x 12 um to VDDA (about 220 fF), on a Metal5 VDDA apron. In high gain x
+* floats, and its capacitance to VSS (the switch's and the dummy's junctions, about 1.3 fF drawn,
+* and about 2 fF of wiring and plate fringe) makes it lag a VDDA step; the lag reaches OUT through
+* C2 / C1. With 2 x 2 um (6.3 fF) a 10 mV step moved the high-gain CDS by 27 e- on the extracted
+* core, 16 e- with 4 x 4 um; with the sensor pad's estimate on DET 17.1 e- with 4 x 4, 11.4 with
+* 10 x 10 and 9.5 with 12 x 12 um (supply_step, extracted, every corner). A larger x also takes
+* the gain switch's left-over charge with a smaller step on OUT (hg_gain, hg0_step_mv)
 xcsh x VDDA cap_cmim w=12u l=12u
 .ends lc_fb

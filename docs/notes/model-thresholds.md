@@ -1,0 +1,29 @@
+# The model's event threshold off the transistors' at fast_hot
+
+**What failed.** The model's event threshold at fast_hot was 29 e- above the channel's (290
+against 261 e-), 2 e- at tt and slow_cold. With the model bench comparing both thresholds with
+benches/cmp_thr.sp on the same netlist (thr_err_pct), the event threshold missed by 10.1 % at
+fast_hot, and by 12.1 % once lc_ls and lc_bias were simulated from their layouts; the high
+threshold within 2.2 %.
+
+**Cause.** The model takes its comparator law (th_k, th_off) from lc_cmp alone
+(benches/model/cmp_m.sp). There the level shifters were driven from 1.2 V sources through
+1 kohm, and SFO from a source through 50 kohm. In the channel the shifters are driven by kit
+buffers, and SFO by the PMOS follower: its current source pulls up and its device pulls down,
+so the two directions are unequal. The auto-zero switch's and the mux's charge on node a at
+the plate's steps depends on the edges of AZ/AZB and THx/THxB, and on how SFO gives way
+under the charge that flows through Cc as the plate steps. Hot and fast, these edges are the
+shortest and the residue is largest, so the offset that the block alone stored differed from
+the channel's by 5 to 8 mV at SFO.
+
+**Attempts** (model bench at fast_hot, thr_err_pct of the event threshold):
+1. The first auto-zero moved 3 us later, away from power-up: 12.1 % -> 12.1 % (no effect;
+   reverted).
+2. Each control through a kit sg13g2_buf_1 into its level shifter, as in the channel:
+   12.1 % -> 4.6 % (th_off 6.2 -> 11.0 mV).
+3. SFO from the channel's follower (lc_sf with its reservoir, VBP from lc_bias, OUT from a
+   source through 10 kohm with OUT's 384 fF): 4.6 % -> 1.35 % (th_off 15.2 mV, the channel's
+   about 16).
+
+**Fix.** cmp_m.sp as in attempts 2 and 3. thr_err_pct 0.93 % at tt (model bench, 2026-12-23),
+1.35 % at fast_hot; the row model_thr (at most 3 %) at every corner.
