@@ -58,11 +58,14 @@
 * middle, every unit's leads drawn alike; node a with no track of its own, over the VDDA n-well;
 * the mux above the array; the VDDL output stage in its own well. Its law on the block alone,
 * extracted (bench benches/cmp/law.sp: two plate steps after their own auto-zeros, the real
-* follower, 5 mV/us ramps), tt / slow_cold / fast_hot, 2026-12-23:
-*   slope_err_pct   +0.057 / +0.056 / +0.056 % (slope against Cth/Cc = 1/4)
-*   offset_mv       6.33 / 3.78 / 4.40 mV at SFO (the same bench on this schematic with no
-*                   metal: 8.84 / 3.88 / 13.24 mV; the drawn metal's effect on the auto-zero's
-*                   residual is in docs/notes/lc-cmp-layout.md)
+* follower, 2.5 mV/us ramps), tt / slow_cold / fast_hot, 2026-12-23 (signoff run):
+*   slope_err_pct   +0.053 / +0.051 / +0.073 % (slope against Cth/Cc = 1/4)
+*   offset_mv       5.81 / 3.24 / 3.92 mV at SFO, of which the ramp's lag is 1.3 to 1.9 mV at tt
+*                   (the bench's header); the auto-zero's residual at a -1.7 / -0.6 / -0.9 mV
+*                   (scratch copies of the bench). The same bench on this schematic with no
+*                   metal: 8.71 / 3.64 / 13.12 mV; with the drawn metal (lc_cmp_est.spice)
+*                   8.38 mV at tt, as the schematic's devices keep the kit's pre-layout gate
+*                   overlaps (docs/notes/lc-cmp-layout.md).
 * The figures below are of the schematic with its former wire estimates (runs before the layout).
 *
 * Ports: VDDA VDDL VSS SFO VTHR VTHL VTHH AZ AZB THR THRB THL THLB THH THHB VBN COUT

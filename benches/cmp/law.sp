@@ -17,16 +17,19 @@ law: lc_cmp alone on the real follower, its law from two plate steps (the drawn 
 * Sequence (us), on the sequencer's 100 ns grid (rtl/lc_seq.sv: SRH inside the auto-zero, AZ
 * opens one edge after SRH, one idle cycle, THR opens, THL or THH closes):
 *   frame 1  0 THR closed (power-up, uic) | 0.3 AZ closes | 0.7..1.2 SRH | 1.3 AZ opens
-*            | 1.4 THR opens | 1.5 THL closes | 1.9..2.0 OUT +55 mV | 2.0..8.0 OUT +30 mV
-*            more (5 mV/us) | 8.0..8.2 OUT back | 8.3 THL opens | 8.4 THR closes
-*   frame 2  8.5 AZ closes | 8.9..9.4 SRH | 9.5 AZ opens | 9.6 THR opens | 9.7 THH closes
-*            | 10.1..10.3 OUT +545 mV | 10.3..16.3 OUT +30 mV more (5 mV/us) | 16.3 end
-*   SFO follows OUT with a gain of about 1.0 here, so the slow parts span about 55..85 mV and
-*   545..575 mV at SFO: the nominal thresholds 60.5 and 550.75 mV, from 5 mV under them to
-*   25 mV over. The comparator lags a ramp (stage 1's output, o1, falls through its linear
-*   range of a few mV at a): at 5 mV/us both thresholds read about 0.4 mV high against a
-*   1.25 mV/us ramp, at 20 mV/us about 4 mV (scratch copies of this deck on the extracted
-*   cell, slow_cold). The lag cancels in the slope and stays in the offset.
+*            | 1.4 THR opens | 1.5 THL closes | 1.9..2.0 OUT +55.5 mV | 2.0..12.0 OUT +25 mV
+*            more (2.5 mV/us) | 12.0..12.2 OUT back | 12.3 THL opens | 12.4 THR closes
+*   frame 2  12.5 AZ closes | 12.9..13.4 SRH | 13.5 AZ opens | 13.6 THR opens | 13.7 THH closes
+*            | 14.1..14.3 OUT +545.75 mV | 14.3..24.3 OUT +25 mV more (2.5 mV/us) | 24.3 end
+*   SFO follows OUT with a gain of about 1.0 here, so the slow parts span about 55.5..80.5 mV
+*   and 545.75..570.75 mV at SFO: the nominal thresholds 60.5 and 550.75 mV, from 5 mV under
+*   them to 20 mV over. The comparator lags a ramp by a few tenths of a microsecond near its
+*   threshold (stages 1 and 2 both linear there), so a threshold reads high by that lag times
+*   the rate: on the extracted cell at tt a 5 mV/us ramp read the event threshold at 66.87 mV
+*   and this deck's 2.5 mV/us ramp at 66.34 mV, where SFO held in a step 64.44 mV over its
+*   reset level does not flag in 6 us and held about 0.5 mV higher flags within 0.31 us
+*   (scratch copies of this deck). So the offset reads 1.3 to 1.9 mV high at tt; the lag
+*   cancels in the slope. Simulated: 24 us, about 10 s a corner.
 * Prints
 *   thr_lo_mv, thr_hi_mv  SFO at COUT's rise through VDDL/2 (THL, THH selected) less SFO's
 *              level at the end of the same frame's auto-zero (the reset level that the
@@ -58,7 +61,7 @@ xcol vdda 0 iref col_iref
 xbias vdda 0 iref rst_h vbn vbns vcn vcp vbp lc_bias
 xwvbn vbn 0 cparasitic c=2f
 * the CSA's output: PWL level through 10 kohm onto its 150 fF output capacitor
-vout o0 0 pwl(0 0.8 1.9u 0.8 2.0u 0.855 8.0u 0.885 8.2u 0.8 10.1u 0.8 10.3u 1.345 16.3u 1.375)
+vout o0 0 pwl(0 0.8 1.9u 0.8 2.0u 0.8555 12.0u 0.8805 12.2u 0.8 14.1u 0.8 14.3u 1.34575 24.3u 1.37075)
 rout o0 out 10k
 xcout out 0 cap_cmim w=10u l=10u
 * the follower and its load
@@ -72,11 +75,11 @@ xwhs hs 0 cparasitic c=5f
 xthr vdda 0 vthr vthl vthh col_thr
 * controls: 1.2 V sources with 1 ns edges, 1 kohm, level shifter, 1.5 fF of line an output
 .param hi={vddl}
-vazs azs 0 pwl(0 0 0.3u 0 0.301u {hi} 1.3u {hi} 1.301u 0 8.5u 0 8.501u {hi} 9.5u {hi} 9.501u 0)
-vsrhs srhs 0 pwl(0 0 0.7u 0 0.701u {hi} 1.2u {hi} 1.201u 0 8.9u 0 8.901u {hi} 9.4u {hi} 9.401u 0)
-vtrs trs 0 pwl(0 {hi} 1.4u {hi} 1.401u 0 8.4u 0 8.401u {hi} 9.6u {hi} 9.601u 0)
-vtls tls 0 pwl(0 0 1.5u 0 1.501u {hi} 8.3u {hi} 8.301u 0)
-vths ths 0 pwl(0 0 9.7u 0 9.701u {hi})
+vazs azs 0 pwl(0 0 0.3u 0 0.301u {hi} 1.3u {hi} 1.301u 0 12.5u 0 12.501u {hi} 13.5u {hi} 13.501u 0)
+vsrhs srhs 0 pwl(0 0 0.7u 0 0.701u {hi} 1.2u {hi} 1.201u 0 12.9u 0 12.901u {hi} 13.4u {hi} 13.401u 0)
+vtrs trs 0 pwl(0 {hi} 1.4u {hi} 1.401u 0 12.4u 0 12.401u {hi} 13.6u {hi} 13.601u 0)
+vtls tls 0 pwl(0 0 1.5u 0 1.501u {hi} 12.3u {hi} 12.301u 0)
+vths ths 0 pwl(0 0 13.7u 0 13.701u {hi})
 vsrls srls 0 0
 vsss sss 0 0
 vrsts rsts 0 0
@@ -117,7 +120,7 @@ xcwc cout 0 cparasitic c=3f
 set num_threads=1
 save v(sfo) v(cout) v(vddl) v(dlr) v(dhr)
 * uic: from power-up (the floating hold plates and the sampled bias have no operating point)
-tran 1n 16.3u 0 5n uic
+tran 1n 24.3u 0 5n uic
 let vl = v(vddl)[0]
 let dl_mv = 1000*v(dlr)[0]
 let dh_mv = 1000*v(dhr)[0]
@@ -128,10 +131,10 @@ meas tran cm1 max v(cout) from=1.55u to=1.9u
 meas tran tlo when v(cout)=vl/2 rise=1 td=1.9u
 meas tran sflo find v(sfo) at=tlo
 * frame 2, THH
-meas tran sfz2 avg v(sfo) from=9.42u to=9.49u
-meas tran sfr2 avg v(sfo) from=10.02u to=10.09u
-meas tran cm2 max v(cout) from=9.75u to=10.1u
-meas tran thi when v(cout)=vl/2 rise=1 td=10.1u
+meas tran sfz2 avg v(sfo) from=13.42u to=13.49u
+meas tran sfr2 avg v(sfo) from=14.02u to=14.09u
+meas tran cm2 max v(cout) from=13.75u to=14.1u
+meas tran thi when v(cout)=vl/2 rise=1 td=14.1u
 meas tran sfhi find v(sfo) at=thi
 let thr_lo_mv = 1000*(sflo - sfz1)
 let thr_hi_mv = 1000*(sfhi - sfz2)
@@ -140,7 +143,7 @@ let slope_ratio = slope/0.25
 let slope_err_pct = 100*(slope_ratio - 1)
 let offset_mv = thr_lo_mv - slope*dl_mv
 let sfo_move_mv = 1000*max(abs(sfr1 - sfz1), abs(sfr2 - sfz2))
-let ok = (cm1 lt vl/2) * (cm2 lt vl/2) * (tlo gt 2.0u) * (tlo lt 8.0u) * (thi gt 10.3u) * (thi lt 16.3u)
+let ok = (cm1 lt vl/2) * (cm2 lt vl/2) * (tlo gt 2.0u) * (tlo lt 12.0u) * (thi gt 14.3u) * (thi lt 24.3u)
 if ok > 0.5
   print thr_lo_mv thr_hi_mv slope_ratio slope_err_pct offset_mv sfo_move_mv
 else
