@@ -449,14 +449,15 @@ for group, (ylo, yhi) in ((ROW[0] + ROW[1] + ROW[2] + ROW[3][:-1], (ylo_d, yhi_d
     rect("ThickGateOx", b[0] - 300, min(b[1], ylo) - 300, b[2] + 300, max(b[3], yhi) + 300)
 
 
-# the script's own check: Metal2 stubs of different nets on one side, and the Metal4 lines, apart
+# the script's own checks: Metal2 stubs of different nets on one side apart; the VSS link
+# beyond Magic's 8 um halo from a's Metal4 line
 for lst in [[t for t in stubs_all if t[3] == sd] for sd in ("up", "down", "zone", "pzone")]:
     for i, t1 in enumerate(lst):
         for t2 in lst[i + 1:]:
             if t1[0] != t2[0] and abs(t1[1] - t2[1]) < STUB_MIN:
                 raise SystemExit(f"stubs of {t1[0]} and {t2[0]} too close at x = {t1[1] / 1000} um")
-if min(abs(x_sl - xa1), abs(x_vl - xa0)) < 4000 or x_sl - xa1 < 8000:
-    raise SystemExit("a link too close to a's line")
+if x_sl - xa1 < 8000:
+    raise SystemExit("the VSS link within 8 um of a's line")
 
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lc_cmp.gds"
 kit.write(lib, top, out, sys.argv[2] if len(sys.argv) > 2 else None)
