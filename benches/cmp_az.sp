@@ -4,6 +4,8 @@ cmp_az - lc_cmp gain stage 1 in auto-zero, loop gain through its AZ switch, on t
 * output and everything it drives (AZ switch and stage 2), and a probe inserted there:
 * Middlebrook's double injection, a 0 V series source vz (voltage run) and a current
 * source iz into the load side (current run); T = (Tv*Ti - 1)/(Tv + Ti + 2).
+* Its drawn metal comes from spice/lc_cmp_est.spice (lc_cmp_metal at the extracted values): the
+* comparator here is its schematic with the drawn metal, not its extraction.
 * Surroundings as in the channel (spice/lc_front.spice): lc_bias fed by the column source
 * (benches/column.inc) gives VBN to the comparator and VBP to the follower; SFO comes from the
 * real follower lc_sf (its gate, the CSA's OUT, from a 0.8 V level through 10 kohm, the CSA's
@@ -24,7 +26,7 @@ cmp_az - lc_cmp gain stage 1 in auto-zero, loop gain through its AZ switch, on t
 .include $ROOT/benches/column.inc
 .include $ROOT/spice/lc_sf.spice
 .include $ROOT/spice/lc_sh.spice
-.include $ROOT/spice/lc_cmp.spice
+.include $ROOT/spice/lc_cmp_est.spice
 .include $ROOT/spice/lc_ls.spice
 .include $ROOT/benches/thresholds.inc
 
@@ -80,13 +82,16 @@ lps hs sfo 1e9
 * lc_bias's sampled output VBNS (held while the reset is open; it feeds the CSA, absent here)
 lpb vbns vbn 1e9
 
-* the comparator, broken at o1
-xin  vdda 0 sfo a vthr vthl vthh thr thrb thl thlb thh thhb lc_cmp_in
+* the comparator, broken at o1, with its drawn metal at the extracted values
+* (spice/lc_cmp_est.spice: schematic with the drawn metal; o1's metal on the o1y side)
+xin  vdda 0 sfo a vthr vthl vthh thr thrb thl thlb thh thhb p lc_cmp_in_p
 xamp vdda 0 a o1 vbn lc_cmp_amp
 vz o1 o1y dc 0 ac 0
 iz 0 o1y dc 0 ac 0
-xaz  vdda 0 a o1y az azb lc_cmp_az
-xout vdda vddl 0 o1y vbn cout lc_cmp_out
+xaz  vdda 0 a o1y az azb dgb lc_cmp_az_dg
+xout vdda vddl 0 o1y vbn cout o2 n3 lc_cmp_out_n
+xcmetal vdda vddl 0 sfo vthr vthl vthh az azb thr thrb thl thlb thh thhb vbn cout a o1y p dgb o2 n3
++ lc_cmp_metal
 * COUT into a kit buffer input (the sequencer's first gate) plus wire
 xbco cbuf cout vddl 0 sg13g2_buf_1
 xcwc cout 0 cparasitic c=3f
@@ -109,7 +114,7 @@ foreach srhv 1 0
   op
   let a_az = v(a)
   let a_below_vdda = v(vdda) - v(a)
-  print a_az a_below_vdda v(o1) v(xout.o2) v(cout) v(sfo) v(vbn)
+  print a_az a_below_vdda v(o1) v(o2) v(cout) v(sfo) v(vbn)
   alter @lpl[inductance]=1e15
   alter @lph[inductance]=1e15
   alter @lps[inductance]=1e15

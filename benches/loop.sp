@@ -52,7 +52,7 @@ loop - charge amplifier loop gain in low gain and under reset, with its real loa
 .include $ROOT/benches/column.inc
 .include $ROOT/spice/lc_core_est.spice
 .include $ROOT/spice/lc_sh.spice
-.include $ROOT/spice/lc_cmp.spice
+.include $ROOT/spice/lc_cmp_est.spice
 .include $ROOT/spice/lc_ls.spice
 .include $ROOT/benches/thresholds.inc
 
@@ -108,11 +108,14 @@ xmetal vdda 0 det oy sfo rst_b gsw_h vbns vcn x d1 n1 lc_core_metal
 
 * the follower's load: the three sampling switches and hold capacitors
 xsh vdda 0 sfo srl_h srl_b srh_h srh_b ss_h ss_b hrl hrh hs lc_sh
-* the comparator, from its sub-blocks as inside lc_cmp
-xcin vdda 0 sfo a vthr vthl vthh thr_h thr_b thl_h thl_b thh_h thh_b lc_cmp_in
+* the comparator, from its sub-blocks as inside lc_cmp, with its drawn metal at the extracted
+* values (spice/lc_cmp_est.spice: schematic with the drawn metal)
+xcin vdda 0 sfo a vthr vthl vthh thr_h thr_b thl_h thl_b thh_h thh_b cp lc_cmp_in_p
 xcamp vdda 0 a o1 vbn lc_cmp_amp
-xcaz vdda 0 a o1 az_h az_b lc_cmp_az
-xcout vdda vddl 0 o1 vbn cout lc_cmp_out
+xcaz vdda 0 a o1 az_h az_b cdgb lc_cmp_az_dg
+xcout vdda vddl 0 o1 vbn cout co2 cn3 lc_cmp_out_n
+xcmetal vdda vddl 0 sfo vthr vthl vthh az_h az_b thr_h thr_b thl_h thl_b thh_h thh_b vbn cout a o1 cp
++ cdgb co2 cn3 lc_cmp_metal
 * pins, bench only (see the header): a at the auto-zero level, the hold plates at SFO
 lpa o1 a 1e9
 lpl hrl sfo 1e9
@@ -304,10 +307,18 @@ let ed = {$p_op_lh}.op_err_mv
 let eab = (ea + eb + abs(ea - eb))/2
 let ecd = (ec + ed + abs(ec - ed))/2
 let op_error_mv = (eab + ecd + abs(eab - ecd))/2
+* each margin taken into -180 .. 180 deg: cph starts from the loop gain's angle at 10 Hz, which
+* lies near +-180 deg when the loop gain is nearly real there, so that the same crossover could
+* read 360 deg apart (the comparator's drawn metal with the bench's 1e9 H pins did it: -248.3
+* for 111.7 deg)
 let pm_reset_hold_deg = 180 + {$p_rh}.ph_rh
 let pm_reset_open_deg = 180 + {$p_ro}.ph_ro
 let pm_lg_hold_deg = 180 + {$p_lh}.ph_lh
 let pm_lg_open_deg = 180 + {$p_lo}.ph_lo
+let pm_reset_hold_deg = pm_reset_hold_deg - 360*floor((pm_reset_hold_deg + 180)/360)
+let pm_reset_open_deg = pm_reset_open_deg - 360*floor((pm_reset_open_deg + 180)/360)
+let pm_lg_hold_deg = pm_lg_hold_deg - 360*floor((pm_lg_hold_deg + 180)/360)
+let pm_lg_open_deg = pm_lg_open_deg - 360*floor((pm_lg_open_deg + 180)/360)
 let pa = pm_reset_hold_deg
 let pb = pm_reset_open_deg
 let pm_reset_deg = (pa + pb - abs(pa - pb))/2

@@ -21,7 +21,7 @@
 .include lc_bias_est.spice
 .include lc_core_est.spice
 .include lc_sh_est.spice
-.include lc_cmp.spice
+.include lc_cmp_est.spice
 .include lc_ls_est.spice
 .subckt lc_front VDDA VDDL VSS DET IREF VTHR VTHL VTHH RST GSW SRL SRH SS AZ THR THL THH COUT
 + HRL HRH HS

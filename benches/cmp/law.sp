@@ -1,7 +1,7 @@
 law: lc_cmp alone on the real follower, its law from two plate steps (the drawn block, extracted under signoff)
 * The comparator's threshold at SFO is k * (VTHR - VTHx) + offset = k * (d_x - d_r) + offset,
 * k = Cth/Cc = 1/4 by the unit capacitors. Two plate steps, each after its own auto-zero, give
-* two thresholds and so the law: THL (d_l - d_r = 0.242 V) and THH (d_h - d_r = 2.203 V,
+* two thresholds and so the law: THL (d_l - d_r = 0.210 V) and THH (d_h - d_r = 2.597 V,
 * benches/thresholds.inc).
 * Surroundings as in the channel (spice/lc_front.spice): lc_bias, fed by the column source
 * (benches/column.inc), gives VBN to the comparator and VBP to the follower. SFO comes from the
@@ -17,13 +17,13 @@ law: lc_cmp alone on the real follower, its law from two plate steps (the drawn 
 * Sequence (us), on the sequencer's 100 ns grid (rtl/lc_seq.sv: SRH inside the auto-zero, AZ
 * opens one edge after SRH, one idle cycle, THR opens, THL or THH closes):
 *   frame 1  0 THR closed (power-up, uic) | 0.3 AZ closes | 0.7..1.2 SRH | 1.3 AZ opens
-*            | 1.4 THR opens | 1.5 THL closes | 1.9..2.0 OUT +55.5 mV | 2.0..12.0 OUT +25 mV
+*            | 1.4 THR opens | 1.5 THL closes | 1.9..2.0 OUT +47.5 mV | 2.0..12.0 OUT +25 mV
 *            more (2.5 mV/us) | 12.0..12.2 OUT back | 12.3 THL opens | 12.4 THR closes
 *   frame 2  12.5 AZ closes | 12.9..13.4 SRH | 13.5 AZ opens | 13.6 THR opens | 13.7 THH closes
-*            | 14.1..14.3 OUT +545.75 mV | 14.3..24.3 OUT +25 mV more (2.5 mV/us) | 24.3 end
-*   SFO follows OUT with a gain of about 1.0 here, so the slow parts span about 55.5..80.5 mV
-*   and 545.75..570.75 mV at SFO: the nominal thresholds 60.5 and 550.75 mV, from 5 mV under
-*   them to 20 mV over. The comparator lags a ramp by a few tenths of a microsecond near its
+*            | 14.1..14.3 OUT +644.25 mV | 14.3..24.3 OUT +25 mV more (2.5 mV/us) | 24.3 end
+*   SFO follows OUT with a gain of about 1.0 here, so the slow parts span about 47.5..72.5 mV
+*   and 644.25..669.25 mV at SFO: the nominal thresholds 52.5 and 649.25 mV (k (d_x - d_r),
+*   from the offsets of benches/thresholds.inc), from 5 mV under them to 20 mV over. The comparator lags a ramp by a few tenths of a microsecond near its
 *   threshold (stages 1 and 2 both linear there), so a threshold reads high by that lag times
 *   the rate: on the extracted cell at tt a 5 mV/us ramp read the event threshold at 66.87 mV
 *   and this deck's 2.5 mV/us ramp at 66.34 mV, where SFO held in a step 64.44 mV over its
@@ -61,7 +61,11 @@ xcol vdda 0 iref col_iref
 xbias vdda 0 iref rst_h vbn vbns vcn vcp vbp lc_bias
 xwvbn vbn 0 cparasitic c=2f
 * the CSA's output: PWL level through 10 kohm onto its 150 fF output capacitor
-vout o0 0 pwl(0 0.8 1.9u 0.8 2.0u 0.8555 12.0u 0.8805 12.2u 0.8 14.1u 0.8 14.3u 1.34575 24.3u 1.37075)
+* OUT's steps follow the offsets of benches/thresholds.inc: each slow part from 5 mV under the
+* threshold's nominal k * (d_x - d_r) to 20 mV over it
+.param tlo_n={0.25*(d_l - d_r)} thi_n={0.25*(d_h - d_r)}
+vout o0 0 pwl(0 0.8 1.9u 0.8 2.0u {0.8 + tlo_n - 0.005} 12.0u {0.8 + tlo_n + 0.020} 12.2u 0.8
++ 14.1u 0.8 14.3u {0.8 + thi_n - 0.005} 24.3u {0.8 + thi_n + 0.020})
 rout o0 out 10k
 xcout out 0 cap_cmim w=10u l=10u
 * the follower and its load
