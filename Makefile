@@ -141,8 +141,8 @@ sim: python-check build/lc_seq_cosim2.vvp
 	@$(MAKE) -s $(GDS)
 	signoff sim signoff/lobe_charge.toml accept --corner tt --samples 0 > build/sim.log 2>&1 || { tail -20 build/sim.log; exit 1; }
 	@D=build/signoff/lobe_charge.sim.accept/spec/accept/tt/run.log; \
-	awk -v log="$$D" '/^[a-z0-9_]+ += / {v[$$1] = $$3} \
-	  END { if (!("misses" in v) || !("q3_e" in v) || !("q4_e" in v)) { print "no figures in " log; exit 1 } \
+	awk -v runlog="$$D" '/^[a-z0-9_]+ += / {v[$$1] = $$3} \
+	  END { if (!("misses" in v) || !("q3_e" in v) || !("q4_e" in v)) { print "no figures in " runlog; exit 1 } \
 	    split("3 4", k, " "); split("5.9 22.2", e, " "); split("cds59_mv cds222_mv", c, " "); split("err59_pct err222_pct", r, " "); \
 	    for (i = 1; i <= 2; i++) printf "%s keV (%.0f e-): %s, %s gain, CDS %.1f mV, %.2f %% from charge x that gain\n", \
 	      e[i], v["q" k[i] "_e"], (v["fl" k[i]] > 0.6 ? "flagged" : "NOT flagged"), (v["ga" k[i]] > 0.6 ? "low" : "high"), \
