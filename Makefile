@@ -15,6 +15,11 @@ KIT_SPICE := $(KIT_CELLS)/spice/sg13g2_stdcell.spice
 KIT_VLOG := $(KIT_CELLS)/verilog/sg13g2_udp.v $(KIT_CELLS)/verilog/sg13g2_stdcell.v
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 IVERILOG := iverilog -g2012 -Wall
+# The drawn blocks (layout/lc_*.py) and their GDS; defined here, before any rule names them as
+# prerequisites (make expands a rule's prerequisites where it reads the rule)
+PYTHON_EXE ?= python3
+DRAWN := $(sort $(patsubst layout/%.py,%,$(filter-out layout/kit.py,$(wildcard layout/lc_*.py))))
+GDS := $(DRAWN:%=build/gds/%.gds)
 SEQ_PORTS := clk rst_n mode win rd cout rst gsw srl srh ss az thr thl thh flag gain valid
 
 .PHONY: all rtl rtl-test gls-test seq-smoke seq-smoke-gates clean sim check pytest signoff tables
@@ -168,9 +173,6 @@ tables:
 # which $(PYTHON_EXE) has; layout/kit.py holds the layers and the PCell call) with gdstk and writes
 # build/gds/CELL.gds (never committed) and its picture docs/img/CELL_layout.png (committed, made
 # by `make layout`). signoff/CELL.toml checks each GDS.
-PYTHON_EXE ?= python3
-DRAWN := $(sort $(patsubst layout/%.py,%,$(filter-out layout/kit.py,$(wildcard layout/lc_*.py))))
-GDS := $(DRAWN:%=build/gds/%.gds)
 .PHONY: layout
 layout: $(GDS) $(DRAWN:%=docs/img/%_layout.png)
 build/gds/%.gds: layout/%.py layout/kit.py
