@@ -144,11 +144,15 @@ let vl = v(vddl)[0]
 meas tran iref_a avg i(v.xa.xcol.vmiref) from=2u to=4u
 let iref_ua = 1e6*iref_a
 print iref_ua
-* COUT low once each plate is armed: its highest level from 50 ns after the plate closes to
-* the ramp's start (THL, frame 2), over the empty wait (THL, frame 1) and for 250 ns (THH)
-meas tran clob max v(cout) from=4.15u to=4.5u
+* COUT low once each plate is armed: its highest level from 50 ns after THH closes, and from
+* 80 ns after THL closes, to the ramp's start (THL, frame 2), over the empty wait (THL, frame 1)
+* and for 250 ns (THH). With THR open and the plate floating for the idle cycle before THL
+* closes, COUT flips (docs/notes/lc-cmp-layout.md) and falls again 49 to 55 ns after THL closes on the drawn
+* comparator at the fast corners; the sequencer's first window sample is at the next edge,
+* 100 ns after THL closes (rtl/lc_seq.sv), so 80 ns keeps 20 ns before it
+meas tran clob max v(cout) from=4.18u to=4.5u
 meas tran chib max v(cout) from=4.65u to=4.9u
-meas tran clo max v(cout) from=15.05u to=15.1u
+meas tran clo max v(cout) from=15.08u to=15.1u
 meas tran chi max v(cout) from=19.15u to=19.4u
 meas tran thib when v(cout)=vl/2 rise=1 td=4.65u
 meas tran qhib integ @idet[current] from=4.69u to=$&thib

@@ -38,3 +38,16 @@ threshold of 3616 e- and a history of 956 e-: cmp_thr's slow ramps ended at 2660
 corner's threshold (2826 e-), so COUT rose only in the fast ramp that followed. The slow ramps
 now span 2100 to 3000 e- (the fast parts end at 2100 e-), and the bench's header gives the
 thresholds that they must span.
+
+**A third failure: the idle cycle's flip outlasts the bench's check.** With lc_cmp drawn and
+its metal extracted (o2 7.5 fF and n3 6.1 fF against the 4 and 1 fF estimates), COUT, which
+flips while the plate floats in the idle cycle before THL closes (docs/notes/lc-cmp-layout.md),
+fell again 54.6 ns after THL closed at fast_hot_cwcs and 51.3 ns at fast_hot (cmp_thr with the
+fall time measured, `signoff sim`, 2026-12-23), past the 50 ns after which the bench took COUT
+to be low; it then printed no event threshold at fast_hot_cwcs, and lc_fringe failed in CI.
+With d_r back at 0.3 V (d_l 0.510, d_h 2.897) it fell after 49.0 to 50.3 ns: no cure. Cause: stage
+2's 1 uA sink slews the larger o2. The sequencer takes its first window sample one edge after
+THL closes, 100 ns later; the bench now checks COUT from 80 ns after THL closes (from 50 ns after
+THH closes, as before), and the window, accept and supply_evt benches count false flags with the
+live sequencer. A faster stage 2 (more than 1 uA in its sink) would restore the margin; it is
+not made here.
