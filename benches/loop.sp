@@ -166,8 +166,10 @@ set num_threads=1
 save v(o) v(oy) v(det) v(m2) i(vz) i(v.xcol.vmiref)
 * Each analysis makes a plot; its name is kept in a variable ($curplot) and its vectors are
 * read back as {$name}.vector.
-* 1. transient from the reset state's operating point, SRL closed
-tran 0.1n 1.5u 0 2n
+* 1. transient from the reset state's operating point, SRL closed; a 1 ns print step (the
+*    solver's first step follows it): with 0.1 ns the run stopped at 2 ps with 'timestep too
+*    small' at fast_hot once lc_bias was extracted (at the floating body net of its rppd)
+tran 1n 1.5u 0 2n
 meas tran v_rst find v(o) at=0.45u
 meas tran v_lg0 find v(o) at=1.5u
 set p_tran = $curplot

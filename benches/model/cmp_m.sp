@@ -7,13 +7,15 @@ cmp_m: lc_cmp alone, its thresholds and delay for the channel model (model bench
 * on VDDA) and 3 fF of wire; SFO rests at 1.8 V.
 * Sequence (us, the sequencer's order: AZ closes, AZ opens, THR opens, the plate's switch closes):
 *   0 THR closed | 0.3 AZ closes | 1.9 AZ opens | 2.0 THR opens | 2.1 THL closes
-*   | 2.5..7.5 SFO ramps +150 mV | 7.5..8.0 back | 8.2 THL opens | 8.3 THR closes | 8.4 AZ closes
-*   | 9.4 AZ opens | 9.5 THR opens | 9.6 THH closes | 10.0..20.0 SFO ramps +800 mV | 20.0..20.5 back
+*   | 2.5..2.6 SFO +40 mV, 2.6..7.5 +64 mV more (13 mV/us) | 7.5..8.0 back | 8.2 THL opens
+*   | 8.3 THR closes | 8.4 AZ closes | 9.4 AZ opens | 9.5 THR opens | 9.6 THH closes
+*   | 10.0..10.2 SFO +600 mV, 10.2..12.2 +104 mV more (52 mV/us), held to 20.0 | 20.0..20.5 back
 *   | 20.6 THH opens | 20.7 THR closes | 20.8 AZ closes | 21.8 AZ opens | 21.9 THR opens
 *   | 22.0 THL closes | 22.5 SFO rises 400 mV in 100 ns (a photon's edge, about 4 mV/ns) | 23.0 end
 * Prints thr_lo_v, thr_hi_v (SFO's rise from its level before the ramp when COUT crosses VDDL/2),
 * delay_s (from SFO crossing its level before the edge plus thr_lo_v to COUT at VDDL/2 on the
-* photon-like edge; the slow ramps' own delay is under 0.2 mV of SFO), vthr_v, vthl_v, vthh_v
+* photon-like edge; the slow ramps read each threshold high by the comparator's lag times their
+* rate, as benches/cmp_thr.sp's ramps do in the channel), vthr_v, vthl_v, vthh_v
 * (the threshold inputs, averaged over the run).
 .include $ROOT/spice/lc_bias.spice
 .include $ROOT/spice/lc_cmp.spice
@@ -30,7 +32,12 @@ xthr vdda 0 vthr vthl vthh col_thr
 * SFO from the channel's own follower (lc_sf, biased by lc_bias's VBP, its 96 fF reservoir), its
 * input OUT driven from a PWL source through 10 kohm with OUT's 384 fF MIM to VSS: SFO rests about
 * 0.8 V above OUT, at about 1.8 V; its ramps are the source's times the follower's gain
-vsf sf0 0 pwl(0 1.0 2.5u 1.0 7.5u 1.15 8.0u 1.0 10.0u 1.0 20.0u 1.8 20.5u 1.0 22.5u 1.0 22.6u 1.4)
+* each threshold's ramp at the channel's rate in benches/cmp_thr.sp (a comparator lags a ramp by
+* a time near its threshold, so it reads high by the rate times that lag): a fast part to under
+* the threshold, then 13 mV/us (the channel's 50 e-/us) through the event threshold and
+* 52 mV/us (200 e-/us) through the high one
+vsf sf0 0 pwl(0 1.0 2.5u 1.0 2.6u 1.040 7.5u 1.1037 8.0u 1.0 10.0u 1.0 10.2u 1.600 12.2u 1.704
++ 20.0u 1.704 20.5u 1.0 22.5u 1.0 22.6u 1.4)
 rsf sf0 out 10k
 xcout out 0 cap_cmim w=16u l=16u
 xsf vdda 0 out sfo vbp lc_sf

@@ -10,24 +10,43 @@ two-threshold chopper comparator picks the gain for each event. Analog at VDDA 3
  DET --+-- C1 (HG fringe) ----------+                       SFO -[SRL]-> HRL
        +-- C2 -- x --[GSW, NMOS]----+                       SFO -[SRH]-> HRH
        +--[RST, PMOS + gate coupling]+                       SFO -[SS ]-> HS   (caps on VDDA)
-       +--> lc_csa (PMOS in, cascodes, 150 fF on OUT) --> OUT --> lc_sf (PMOS follower) --> SFO
+       +--> lc_csa (PMOS in, cascodes, 384 fF on OUT) --> OUT --> lc_sf (PMOS follower) --> SFO
  VDDA-d -> lc_cmp (threshold mux, Cth | Cc, auto-zeroed PMOS stages on VDDA) -> COUT (1.2 V)
  IREF -> lc_bias -> VBN VCN VCP VBP, and VBNS (the CSA load's bias, sampled while RST is on)
  lc_seq (rtl/lc_seq.sv, 10 MHz, 1.2 V) -> kit buffers -> 9 x lc_ls -> RST GSW SRL SRH SS AZ THR THL THH
 ```
 
-Blocks: spice/lc_csa, lc_fb, lc_sf (together lc_core, the drawn core), lc_sh, lc_cmp, lc_ls,
-lc_bias, and the channel spice/lc_front.spice; the sequencer rtl/lc_seq.sv and its place and
-route by the kit's stock OpenROAD flow (flow/); the channel's real-number model
-model/lc_channel.sv; the core's layout script layout/lc_core.py; benches in benches/ (the
-model's in benches/model/), the sequencer's in tests/rtl/; measurement code in lobe_charge/.
+Blocks: spice/lc_csa, lc_fb, lc_sf (together lc_core), lc_sh, lc_cmp, lc_ls, lc_bias, and the
+channel spice/lc_front.spice; the sequencer rtl/lc_seq.sv and its place and route by the kit's
+stock OpenROAD flow (flow/); the channel's real-number model model/lc_channel.sv; one layout
+script a block in layout/ (with layout/kit.py, the kit's layers and the PCell call); benches in
+benches/ (a block's own in benches/cmp/, sh/, ls/, bias/, the model's in benches/model/), the
+sequencer's in tests/rtl/; measurement code in lobe_charge/.
+
+## Layout
+
+Every block is drawn by its own short script (`make layout`: the kit's PCells placed and wired
+by hand with gdstk), is DRC and LVS clean and meets its own row on its extracted layout
+(signoff/CELL.toml, SIGNOFF PASS in CI). Every channel bench simulates the five extracted blocks;
+the wires between them and the sensor pad on DET are still estimates in spice/lc_front.spice
+until the channel itself is drawn. docs/extraction.md sets each block's metal estimates beside
+their extracted values.
+
+| block | size (um) | matching | its own row (signoff/CELL.toml) |
+|---|---|---|---|
+| lc_core | 119.5 x 40.5 | C1 and C2 as Metal2 to Metal4 fingers in one style; DET and x kept from every switching line; the gain switch beside its dummy | high gain at SFO from a small charge, at least 150 uV/e- |
+| lc_cmp | 63.6 x 44.3 | four Cc units and Cth in one 7 x 3 array with Cth in the middle and dummies round them; the mux beside the plate; the auto-zero switch beside its dummy | the law from two plate steps: slope within 5 % of Cth/Cc, offset -6 to 10 mV |
+| lc_sh | 42.9 x 19.5 | three identical hold cells in one orientation, SFO fed to them alike, each plate in its own VDDA ring | HS - HRH for one level on SFO within 0.5 mV |
+| lc_ls | 8.3 x 12.1 | one tile, mirrored so that OUT and OUTB are routed alike; the channel places it nine times | delay at most 10 ns; OUTB rises 0.2 to 2 ns before OUT falls |
+| lc_bias | 33.6 x 17.3 | unit rows with dummies at both ends; the sampled bias's switch beside its MIM | delivered currents within 10 % of 10, 2 and 1 uA |
 
 ![lc_core layout](docs/img/lc_core_layout.png)
 
-lc_core drawn by layout/lc_core.py (`make layout`: the kit's PCells placed and wired by hand with
-gdstk; fringe capacitors C1 and C2 as Metal2 to Metal4 fingers; 113 x 35 um), DRC and LVS clean
-and its row met (signoff/lc_core.toml: SIGNOFF PASS). Every channel bench simulates its
-extracted netlist; docs/extraction.md compares each metal estimate with its extracted value.
+![lc_cmp layout](docs/img/lc_cmp_layout.png)
+
+![lc_sh layout](docs/img/lc_sh_layout.png)
+
+![lc_ls layout](docs/img/lc_ls_layout.png) ![lc_bias layout](docs/img/lc_bias_layout.png)
 
 ## Results
 

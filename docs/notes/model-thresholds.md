@@ -25,5 +25,12 @@ the channel's by 5 to 8 mV at SFO.
    source through 10 kohm with OUT's 384 fF): 4.6 % -> 1.35 % (th_off 15.2 mV, the channel's
    about 16).
 
-**Fix.** cmp_m.sp as in attempts 2 and 3. thr_err_pct 0.93 % at tt (model bench, 2026-12-23),
-1.35 % at fast_hot; the row model_thr (at most 3 %) at every corner.
+With lc_cmp then drawn and extracted, CI read 2.98 / 2.70 / 3.14 % at tt / slow_cold / fast_hot
+(the model's event threshold about 7 e- high at every corner), over the row at fast_hot.
+4. Each threshold's ramp in cmp_m.sp at the channel's rate in cmp_thr.sp (13 mV/us through the
+   event threshold, 52 mV/us through the high one, each after a fast part to under it), not
+   30 and 80 mV/us: a comparator reads a ramp high by its lag times the rate. 3.14 % ->
+   0.29 % at fast_hot; 0.95 / 0.87 % at tt / slow_cold (the high threshold within 1.2 %).
+
+**Fix.** cmp_m.sp as in attempts 2, 3 and 4: the row model_thr (at most 3 %) at every corner
+(model bench, `signoff sim`, 2026-12-23).
