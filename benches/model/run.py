@@ -204,7 +204,7 @@ def write_params(path, p, corner, header):
              "noise_fl_e", "noise_t_cds", "noise_fc", "leak_e_per_s", "iref_nom"]
     lines = [f"# lc_channel parameters at corner {corner}, SI units.",
              "# Written by benches/model/run.py (the model bench) from block runs of the transistors",
-             f"# (signoff sim ... model --corner {corner}: lc_core extracted, the others schematic):",
+             f"# (signoff sim ... model --corner {corner}: every block from its extracted layout):",
              "# core_m.sp (lc_core + lc_bias), sh_m.sp (lc_sh), cmp_m.sp (lc_cmp), noise_m.sp (.noise).",
              f"# Made {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}."]
     for name in order:

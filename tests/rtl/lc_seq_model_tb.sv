@@ -44,7 +44,7 @@
 //   threshold) from deciding a flag or a gain.
 // P2, as the checks read it: a photon after SRH opens and before AZ opens is in the CDS and is
 //   not in the trigger (no flag by itself: its charge is kept below the level at which the part
-//   that SFO has not settled when AZ opens, with a settling time constant up to TAU_MAX_NS,
+//   that SFO has not settled when AZ opens, with the model's settling time constant tau_hg plus TAU_MARGIN,
 //   could flag; with a later photon in the window, the CDS holds both and the gain decision
 //   sees the later one plus at most that part); a photon before SRH closes is removed by the
 //   high gain's reset level, and one before SRL opens (during reset, or after RST opens) by
@@ -69,7 +69,7 @@ module lc_seq_model_tb;
   localparam real TCLK = 100.0;  // ns, 10 MHz
   localparam real PW = 5.0;  // ns, a photon's current pulse (the transistor benches' 5 ns)
   localparam real TOL_SIGMA = 5.0;  // CDS tolerance in standard deviations of the model's noise
-  localparam real TAU_MAX_NS = 100.0;  // slowest high-gain settling of SFO allowed for (60-100 ns)
+  localparam real TAU_MARGIN = 1.2;  // the model's high-gain settling time constant, with 20 % more
   localparam real Q_LO = 100.0, Q_HI = 10000.0;  // electrons: the charges drawn
   localparam real Q_MN = 1616.0, Q_222 = 6082.0;  // 5.9 keV and 22.2 keV at 3.65 eV/e-
   localparam int MAXE = 400000;  // edges recorded at most
@@ -81,7 +81,7 @@ module lc_seq_model_tb;
 
   // ---- the channel: supplies, thresholds as the column sets them (benches/thresholds.inc) ----
   real vdda = 3.3, vddl = 1.2, vss = 0.0, iref = 1.0e-6;
-  real vthr = 3.3 - 0.3, vthl = 3.3 - 0.542, vthh = 3.3 - 2.503;
+  real vthr = 3.3 - 0.1, vthl = 3.3 - 0.310, vthh = 3.3 - 2.697;
   real det = 0.0;  // A, current drawn out of DET
   logic clk = 1'b0, rst_n = 1'b0, rd = 1'b0;
   logic [1:0] mode = 2'b00;
@@ -587,6 +587,7 @@ module lc_seq_model_tb;
   real th_l, th_h;  // model's thresholds, high-gain electrons
   real th_l_lg;  // event threshold in low-gain electrons (fixed low gain)
   real q1_p2max;  // largest photon between SRH and AZ whose unsettled part cannot flag
+  real tau_max_ns;  // slowest high-gain settling of SFO allowed for: the model's, with a margin
 
   // a random fraction of a cycle that keeps a photon off the edges
   function automatic real ff();
@@ -805,7 +806,8 @@ module lc_seq_model_tb;
     th_l = u_ch.thl_e;
     th_h = u_ch.thh_e;
     th_l_lg = th_l * u_ch.g_hg_v_e / u_ch.g_lg_v_e;
-    q1_p2max = 0.9 * th_l * $exp((0.7 * TCLK - PW) / TAU_MAX_NS);
+    tau_max_ns = TAU_MARGIN * u_ch.tau_hg * 1e9;
+    q1_p2max = 0.9 * th_l * $exp((0.7 * TCLK - PW) / tau_max_ns);
     $display("lc_seq_model_tb: seed %0d; model truth: g_hg %0.2f uV/e-, g_lg %0.2f uV/e-, th_l %0.1f e-, th_h %0.1f e-, t_cmp %0.1f ns",
              seed0, u_ch.g_hg_v_e * 1e6, u_ch.g_lg_v_e * 1e6, th_l, th_h, u_ch.t_cmp_ns);
     $display("lc_seq_model_tb: CDS tolerance %0.0f sigma: %0.3f mV high gain, %0.3f mV low gain (3 us CDS)",

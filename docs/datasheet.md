@@ -5,23 +5,23 @@ Dual-gain charge-sensitive readout channel for one pixel, IHP SG13G2. A detector
 one of two gains; the in-pixel two-threshold chopper comparator picks the gain for each event.
 
 Where the figures come from:
-- **extracted**: `signoff run signoff/lobe_charge.toml` in CI on a clean clone (2026-12-23: the
-  run of commit 37ed094, 21 min 8 s, with the model, the logic bench and the flow, and three
-  earlier runs of 11 min 49 s to 15 min 13 s whose transistor figures were the same but for the
-  power row, which now takes the routed sequencer), in which lc_core (the charge
-  amplifier, its feedback network and the follower) is simulated from its drawn and extracted
-  layout (layout/lc_core.py, Magic capacitance extraction at nominal) and the other blocks
-  from their hand-written transistor netlists with wire-load estimates;
-- **schematic**: `make estimates` (crossings/estimates.toml), the same benches with lc_core's
-  schematic whose metal carries the extracted values (spice/lc_core_est.spice);
+- **extracted**: `signoff run signoff/lobe_charge.toml` in CI on a clean clone (2026-12-23,
+  the run named in the README), in which every block (lc_core: the charge amplifier, its
+  feedback network and the follower; lc_cmp, lc_sh, lc_ls, lc_bias) is simulated from its drawn
+  and extracted layout (layout/CELL.py, Magic capacitance extraction at nominal); the wires
+  between the blocks and the sensor pad on DET are estimates in spice/lc_front.spice (2.2 fF to
+  VDDA and 16 aF to VSS for the pad) until the channel is drawn;
+- **schematic**: `make estimates` (crossings/estimates.toml), the same benches with each block's
+  schematic whose metal carries the extracted values (spice/CELL_est.spice);
 - **crossed**: `signoff run signoff/lc_fringe.toml` in the same CI run (capacitance corner
-  against the transistors, and ff, 60 C, 2.97 V) and `make crossings` (docs/crossings.md),
-  schematic with the drawn metal;
+  against the transistors, ff, 60 C, 2.97 V, and ss, 60 C, 2.97 V with the low capacitance
+  corner) and `make crossings` (docs/crossings.md, of an earlier commit), schematic with the
+  drawn metal;
 - **model**: the real-number model model/lc_channel.sv with the parameters that the model bench
   (benches/model/run.py, the bench `model` of the same CI run) takes at each corner from block
-  runs of the transistors (lc_core extracted, with lc_bias; lc_sh; lc_cmp; a .noise run of
-  lc_bias and lc_core); the spectra by `make spectrum` with model/params_tt.txt, the model
-  bench's tt parameters;
+  runs of the extracted blocks (lc_core with lc_bias; lc_sh; lc_cmp on the follower; a .noise
+  run of lc_bias and lc_core); the spectra by `make spectrum` with model/params_tt.txt (of an
+  earlier commit: the model bench's tt parameters then);
 - a line that names another run (`signoff sim ... --corner`) says so.
 
 Corners: tt (27 C, 3.3 V / 1.2 V), slow_cold (ss, -40 C, 2.97 V / 1.08 V, cap and res wcs),
