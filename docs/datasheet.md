@@ -36,11 +36,11 @@ fast_hot (ff, 60 C, 3.63 V / 1.32 V, cap and res bcs).
 | IREF | 1 uA into the pin from the column's source (benches: a PMOS cascode mirror, benches/column.inc; iref_ua 1.000 at every corner) |
 | controls | RST GSW SRL SRH SS AZ THR THL THH from lc_seq (rtl/lc_seq.sv), 10 MHz |
 | outputs | HRL, HRH (reset levels, low and high gain), HS (signal level), on 100 fF MIM capacitors with their bottom plates on VDDA; their routes to the readout switch run over VDDA; FLAG, GAIN, VALID from lc_seq |
-| thresholds | given by the column as VDDA minus an offset: VTHR = VDDA - 0.300 V, VTHL = VDDA - 0.542 V (event, about 1 keV), VTHH = VDDA - 2.503 V (high, about 8 keV); benches/thresholds.inc |
+| thresholds | given by the column as VDDA minus an offset: VTHR = VDDA - 0.100 V, VTHL = VDDA - 0.310 V (event: at most 1 keV at every corner), VTHH = VDDA - 2.697 V (high: at least 8 keV at every corner, inside the high gain's range); benches/thresholds.inc |
 | modes | 00 event (gain per event), 01 fixed high gain, 10 fixed low gain |
 | power-up | hold rst_n low for at least 2 us after VDDA is up: the 1 uA reference charges the CSA load's held bias (about 0.6 pF) in about 0.6 us; with 0.5 us the CSA railed at slow_cold (benches/window.sp's header) |
-| MIM area | 591 um2 a channel: holds 3 x 66, bias 180 (of which 144 hold the CSA load's sampled bias), OUT 100, SFO 64, x 16, comparator 34 (it was about 770 um2 with the 400 um2 reservoir on SFO) |
-| drawn core | lc_core 113 x 35 um (3899 um2 by signoff's LVS), DRC and LVS clean (signoff/lc_core.toml) |
+| MIM area | 875 um2 of working MIM a channel: holds 3 x 66, OUT 256, bias 180 (of which 144 hold the CSA load's sampled bias), x 144, SFO 64, comparator 34; and 108 um2 of dummy units round the comparator's array (983 um2 drawn) |
+| drawn blocks | lc_core 119.5 x 40.5 um (4833 um2, signoff's LVS area), lc_cmp 63.6 x 44.3 (2820), lc_sh 42.9 x 19.5 (837), lc_ls 8.3 x 12.1 (101; nine in a channel: 906), lc_bias 33.6 x 17.3 (581): 9976 um2 of blocks, before the channel's routes, its pad and the sequencer (83.3 x 83.3 um routed); each DRC and LVS clean with its own row (signoff/CELL.toml) |
 
 ## Frame timing
 
@@ -80,47 +80,51 @@ Dead time and pile-up:
 
 | figure | tt | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
-| high-gain conversion gain at the hold (uV/e-) | 264.2 | 263.9 | 264.4 | >= 150 | hg_gain |
-| low-gain conversion gain, 2000 e- (uV/e-) | 53.9 | 53.8 | 54.0 | | accept |
-| low-gain INL, 0 to 40 keV (% FS) | 0.029 | 0.017 | 0.373 | <= 2 | lg_lin |
-| high-gain noise, CDS at 1 ms (e- rms) | 8.77 | 7.59 | 10.30 | <= 20 (goal 10) | noise |
-| supply step +-10 mV, worst (e-) | 15.8 | 15.4 | 16.2 | <= 20 | supply_step |
-| CSA open-loop gain at V_LG0 (dB) (1) | 70.2 | 69.2 | 70.7 | >= 66 (budget) | loop |
-| CSA phase margin, low gain (deg) | 91.5 | 91.1 | 91.9 | >= 55 | loop |
-| CSA phase margin, under reset (deg) | 72.5 | 70.4 | 74.7 | >= 45 | loop |
-| comparator auto-zero phase margin (deg) | 90.9 | 90.7 | 91.0 | >= 45 | cmp_az |
+| high-gain conversion gain at the hold (uV/e-) | 263.7 | 262.7 | 264.3 | >= 150 | hg_gain |
+| low-gain conversion gain, 2000 e- (uV/e-) | 53.4 | | | | accept |
+| low-gain INL, 0 to 40 keV (% FS) | 0.42 | 0.20 | 0.53 | <= 2 | lg_lin |
+| high-gain noise, CDS at 1 ms (e- rms) | 7.50 | 6.59 | 8.92 | <= 20 (goal 10) | noise |
+| supply step +-10 mV, worst (e-) | 9.51 | 9.54 | 9.51 | <= 20 (own bar 12) | supply_step |
+| CSA open-loop gain at V_LG0 (dB) (1) | 73.6 | 72.8 | 74.0 | >= 66 (budget) | loop |
+| CSA phase margin, low gain (deg) (1) | 111.7 | 109.8 | 111.8 | >= 55 | loop |
+| CSA phase margin, under reset (deg) (1) | 75.6 | 72.2 | 77.7 | >= 45 | loop |
+| comparator auto-zero phase margin (deg) (1) | 91.0 | 90.8 | 91.2 | >= 45 | cmp_az |
 | 5.9 and 22.2 keV events: misses | 0 | 0 | 0 | 0 | accept |
-| event error against charge x gain (%) | 0.05 | 0.16 | 0.04 | <= 3 | accept |
-| mismatch, 8 samples at tt: misses / worst error | 0 / 0.17 % | | | 0 / 3 % | accept |
-| 30 and 40 keV in event mode: misses / worst error (%) | 0 / 0.04 | 0 / 0.21 | 0 / 0.08 | 0 / 3 | lg_evt |
-| photons on both sides of AZ's end: misses / worst error (%) | 0 / 0.21 | 0 / 0.20 | 0 / 0.21 | 0 / 3 | az_edge |
+| event error against charge x gain (%) | 0.06 | 0.13 | 0.03 | <= 3 | accept |
+| mismatch, 8 samples at tt: misses / worst error | 0 / 0.13 % | | | 0 / 3 % | accept |
+| 30 and 40 keV in event mode: misses / worst error (%) | 0 / 0.08 | 0 / 0.09 | 0 / 0.07 | 0 / 3 | lg_evt |
+| photons on both sides of AZ's end: misses / worst error (%) | 0 / 0.30 | 0 / 0.12 | 0 / 0.26 | 0 / 3 | az_edge |
 | event mode, +-10 mV and +100 mV ramp of VDDA: false flags | 0 | 0 | 0 | 0 | supply_evt |
-| threshold shift per 10 mV of VDDA (e-) | 11.6 | 10.9 | 11.5 | <= 20 | supply_evt |
-| event threshold (e-) (2) | 272.0 | 253.7 | 261.0 | target 274 | cmp_thr |
-| high threshold (e-) (2) | 2173 | 2155 | 2160 | target 2192 | cmp_thr |
-| event threshold spread, 20 samples at tt (e-, sigma) | 3.05 | | | goal 30 | cmp_thr |
+| threshold shift per 10 mV of VDDA (e-) | 8.5 | 8.3 | 8.2 | <= 20 | supply_evt |
+| event threshold (e-) | 225.0 | 223.0 | 229.2 | <= 274 (own) | cmp_thr |
+| high threshold (e-) | 2548 | 2546 | 2548 | >= 2192 (own) | cmp_thr |
+| the high gain's range over the high threshold | 2.18 | 1.81 | 2.52 | >= 1.1 (own) | cmp_thr |
+| event threshold spread, 20 samples at tt (e-, sigma) | 2.27 | | | goal 30 | cmp_thr |
 | 1 ms window: false flags, late 5.9 keV misses | 0 | 0 | 0 | 0 | window |
-| 1 ms window: late 5.9 keV error (%) | 0.59 | 0.27 | 0.52 | <= 3 | window |
-| 1 ms window: drift of the output (e-) | +8.6 | +6.9 | -8.6 | +-30 | window |
-| V_LG0 / V_HG0 at OUT (V) | 0.974 / 0.994 | 0.798 / 0.815 | 1.126 / 1.146 | V_LG0 >= 0.65 | hg_gain |
-| V_HG0 - V_LG0 (mV) | 20.6 | 17.5 | 20.1 | <= 100 | hg_gain |
-| power, one event cycle (uW) | 73.7 (3) | | | <= 120 | power |
-| lc_core alone, high gain at SFO (uV/e-) | 261.5 | 261.5 | 261.4 | >= 150 | core (signoff/lc_core.toml) |
+| 1 ms window: late 5.9 keV error (%) | 0.53 | 0.56 | 0.43 | <= 3 | window |
+| 1 ms window: drift of the output (e-) | +10.2 | +7.6 | -5.1 | +-30 | window |
+| V_LG0 / V_HG0 at OUT (V) | 0.912 / 0.935 | 0.775 / 0.795 | 1.044 / 1.072 | V_LG0 >= 0.65 | hg_gain |
+| V_HG0 - V_LG0 (mV) | 23.0 | 19.9 | 27.5 | <= 100 | hg_gain |
+| power, one event cycle (uW) | 73.8 (2) | | | <= 120 | power |
+| lc_core alone, high gain at SFO (uV/e-) | 261.0 | 261.0 | 261.4 | >= 150 | core (signoff/lc_core.toml) |
+| lc_cmp alone: law slope against Cth/Cc (%) / offset at SFO (mV) | +0.06 / 5.89 | +0.05 / 3.89 | +0.07 / 4.67 | +-5 / -6 to 10 | law (signoff/lc_cmp.toml) |
+| lc_sh alone: HS - HRH for one level on SFO (mV) | 0.0001 | 0.0001 | -0.0008 | +-0.5 | match (signoff/lc_sh.toml) |
+| lc_ls alone: delay (ns) / OUTB ahead of OUT on a falling IN (ns) | 0.99 / 0.66 | 1.23 / 0.69 | 0.84 / 0.61 | <= 10 / 0.2 to 2 | delay (signoff/lc_ls.toml) |
+| lc_bias alone: worst delivered current's error (%) | 4.8 | 3.5 | 5.5 | <= 10 | currents (signoff/lc_bias.toml) |
 
-(1) CI runs the loop bench with lc_core built from its sub-blocks (the loop is broken at OUT
-inside the core), with the drawn metal at its extracted values: schematic with the drawn metal.
-(2) `signoff sim signoff/lobe_charge.toml cmp_thr --corner ... --samples 0`, extracted, this
-commit; CI runs cmp_thr for its 20 mismatch samples at tt. The high threshold after an event
-differs from the one on an empty channel by 0.1 e- at most (thr_hi_hist_e).
-(3) analog 55.7 uW from VDDA with the 1 uA of IREF, level shifters 0.02 uW, logic 17.9 uW with
-the sequencer as its routed kit cells at transistor level, each net's extracted capacitance with it (build/lc_seq_route.spice; 14.7 uW with the synthesised netlist before) (tt only, as the row asks; gear
-integration; the solver's step collapse at clock edges and its cure are in
-docs/notes/power-bench.md).
+(1) CI runs the loop bench with lc_core and lc_cmp built from their sub-blocks (the loop is
+broken at OUT inside the core, and cmp_az breaks the comparator at o1), with their drawn metal at
+the extracted values (spice/lc_core_est.spice, lc_cmp_est.spice): schematic with the drawn metal.
+(2) analog 55.8 uW from VDDA with the 1 uA of IREF, logic 17.9 uW with the sequencer as its
+routed kit cells at transistor level, each net's extracted capacitance with it
+(build/lc_seq_route.spice) (tt only, as the row asks; gear integration; the solver's step
+collapse at clock edges and its cure are in docs/notes/power-bench.md).
 
-Crossed (signoff/lc_fringe.toml, CI): V_LG0 0.717 V (slow_cold_cbcs), 1.080 V (fast_hot_cwcs),
-0.745 V (ff_hot_lov); A0 68.4, 71.6, 68.4 dB; misses 0; event errors under 0.12 %; INL under
-0.12 % FS. `make crossings`: every row met at ss -40 C 3.63 V, ff 60 C 2.97 V and with the
-passives against the transistors (docs/crossings.md).
+Crossed (signoff/lc_fringe.toml, CI, schematic with the drawn metal): V_LG0 0.705 V
+(slow_cold_cbcs), 1.040 V (fast_hot_cwcs), 0.738 V (ff_hot_lov), 0.728 V (ss_hot_lov_cbcs); A0
+71.7 to 74.9 dB; misses 0; event errors under 0.12 %; INL under 0.63 % FS; event threshold 214.7
+to 262.2 e-, high threshold 2327 to 2834 e-, the high gain's range 1.96 to 2.53 times the high
+threshold. `make crossings` (docs/crossings.md) was last run on an earlier commit.
 
 ## Every row
 
@@ -196,33 +200,34 @@ The model bench (`model` in signoff/lobe_charge.toml, benches/model/run.py) take
 at each corner from block runs only, never from the gains that it is compared with: lc_core
 (extracted) with lc_bias under charge steps of 300 and 1000 e- in each gain (C1, C1 + C2, A0,
 settling, the reset levels, the range), lc_sh driven through lc_ls (the holds' gain and
-pedestal), lc_cmp with SFO ramped through a source impedance (thresholds, delay), and a .noise
+pedestal), lc_cmp on the channel's follower with its controls through kit buffers and level
+shifters, SFO ramped at cmp_thr's rates (thresholds, delay), and a .noise
 run of lc_bias and lc_core with the CDS weighting of lobe_charge/cds.py (the split). It then
 runs the model in Icarus on 600 e- fixed-high-gain and 2000 e- fixed-low-gain frames and
-compares the gains with the channel's own transistor runs of the same charges. CI, extracted
-core:
+compares the gains with the channel's own transistor runs of the same charges, and its own
+thresholds with cmp_thr run on the same netlist. CI, every block extracted:
 
 | figure | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|
-| model high gain / transistors (uV/e-) | 263.98 / 264.16 | 263.06 / 263.86 | 264.47 / 264.40 | model / chan_hg.sp |
-| model low gain / transistors (uV/e-) | 53.888 / 53.881 | 53.692 / 53.846 | 53.992 / 53.953 | model / chan_lg.sp |
-| model_gain: worst disagreement (%) (limit 3) | 0.067 | 0.30 | 0.073 | model bench |
-| C1 / C2 from the core's steps (fF) | 0.609 / 2.386 | 0.609 / 2.386 | 0.609 / 2.386 | core_m.sp (extracted values 0.603 / 2.392) |
-| A0 (dB) | 72.0 | 70.6 | 72.9 | core_m.sp, dOUT / dIN |
-| settling time constant, high / low gain (ns) | 91 / 36 | 91 / 36 | 86 / 35 | core_m.sp, at SFO |
-| V_LG0 (V), gain switch's step (mV) | 0.977, 24.6 | 0.801, 18.2 | 1.151, 22.2 | core_m.sp |
-| follower gain, hold gain, hold pedestal (mV) | 0.9987, 1.0098, -2.2 | 0.9988, 1.0062, -0.5 | 0.9988, 1.0117, -4.5 | core_m.sp, sh_m.sp |
-| comparator thresholds at SFO (mV), delay (ns) | 71.1 / 565, 20.3 | 66.9 / 561, 21.0 | 75.7 / 569, 19.7 | cmp_m.sp |
-| model thresholds (e-), against cmp_thr's transistors | 272 / 2161 (272 / 2173) | 256 / 2146 (254 / 2155) | 290 / 2177 (261 / 2160) | model bench; cmp_thr |
-| noise split thermal / flicker / kT/C (e-) | 4.97 / 7.08 / 1.09 | 4.16 / 6.23 / 0.92 | 7.05 / 7.35 / 1.21 | noise_m.sp (the noise bench: 5.0 / 7.0 / 1.1 at tt) |
-| leakage drift (e- per ms) | +8.9 | +8.0 | -9.5 | core_m.sp (window bench: +8.6 / +6.9 / -8.6 e- over 990 us) |
-| 5.9 keV FWHM, 2,000 model events, high / low gain (eV) | 138.8 / 148.5 | 132.7 / 141.6 | 146.8 / 159.8 | model bench (row model_fwhm59: <= 160 at tt) |
+| model high gain / transistors (uV/e-) | 262.65 / 263.68 | 262.55 / 262.71 | 263.67 / 264.28 | model / chan_hg.sp |
+| model low gain / transistors (uV/e-) | 53.279 / 53.379 | 53.288 / 53.228 | 53.483 / 53.488 | model / chan_lg.sp |
+| model_gain: worst disagreement (%) (limit 3) | 0.39 | 0.11 | 0.23 | model bench |
+| C1 / C2 from the core's steps (fF) | 0.607 / 2.400 | 0.607 / 2.399 | 0.607 / 2.399 | core_m.sp (extracted values 0.604 / 2.402) |
+| A0 (dB) | 73.2 | 72.0 | 74.4 | core_m.sp, dOUT / dIN |
+| settling time constant, high / low gain (ns) | 175 / 66 | 175 / 66 | 165 / 62 | core_m.sp, at SFO (OUT's 384 fF) |
+| V_LG0 (V), gain switch's step (mV) | 0.960, 23.1 | 0.809, 19.5 | 1.091, 27.3 | core_m.sp |
+| follower gain, hold gain, hold pedestal (mV) | 0.9985, 1.0028, -0.19 | 0.9985, 1.0029, -0.22 | 0.9986, 1.0063, -1.39 | core_m.sp, sh_m.sp |
+| comparator thresholds at SFO (mV), delay (ns) | 58.4 / 659.8, 23.7 | 57.9 / 659.1, 23.7 | 59.9 / 661.1, 24.2 | cmp_m.sp |
+| model thresholds (e-), against cmp_thr's transistors | 222.9 / 2519 (225.0 / 2548) | 221.1 / 2518 (223.0 / 2546) | 228.5 / 2523 (229.2 / 2548) | model bench; cmp_thr on the same netlist |
+| model_thr: the worse threshold's disagreement (%) (limit 3) | 1.15 | 1.12 | 1.00 | model bench |
+| noise split thermal / flicker / kT/C (e-) | 3.74 / 5.52 / 1.10 | 3.08 / 4.91 / 0.92 | 5.91 / 5.73 / 1.21 | noise_m.sp (the noise bench: 4.0 / 6.2 / 1.1 at tt) |
+| leakage drift (e- per ms) | +9.3 | +8.1 | -6.4 | core_m.sp (window bench: +10.2 / +7.6 / -5.1 e- over 990 us) |
+| 5.9 keV FWHM, 2,000 model events, high / low gain (eV) | 130.0 / 140.0 | 125.9 / 134.7 | 135.3 / 149.2 | model bench (row model_fwhm59: <= 145 at tt) |
 
-The model's event threshold at fast_hot (290 e-) is 29 e- above the transistors' (261 e-): the
-model bench takes it from lc_cmp alone (SFO ramped from a source, 75.7 mV at SFO) and divides by
-the model's gain at SFO, while cmp_thr measures it through the whole channel with its sequencer.
-The cause of the difference at fast_hot (2 e- at tt and slow_cold) is not found yet; it moves no
-row (the gain rows use fixed gains, and the model's events stay 10 % away from the thresholds).
+The model's thresholds were once 29 e- off the transistors' at fast_hot: lc_cmp alone had been
+driven from sources, not by the follower and kit buffers as in the channel, and ramped faster
+than cmp_thr ramps the channel; the comparator's offset after auto-zero depends on both
+(docs/notes/model-thresholds.md). Now within 1.2 % at every corner (row model_thr).
 Not modelled: the comparator's noise and offset spread, the hold switches' own settling, the
 amplifier's slew, OUT's behaviour once clipped (benches/model/run.py and the model's header).
 
@@ -246,7 +251,7 @@ the rest. The K-alpha line sits at 5916 eV against 5899 eV: the leakage drift ov
 
 | figure | value | limit | run |
 |---|---|---|---|
-| logic_tb: checks / failures | 13,018 / 0 | >= 20 / 0 | tests/rtl/lc_seq_model_tb.sv around the model, `make logic-tb` (CI) |
+| logic_tb: checks / failures | 13,508 / 0 | >= 20 / 0 | tests/rtl/lc_seq_model_tb.sv around the model with model/params_tt.txt of the drawn blocks, `make logic-tb` (seed 1; the CI run named in the README) |
 | logic_reset: unknown outputs after reset | 0 | 0 | tests/rtl/lc_seq_reset_tb.sv (CI) |
 | RTL stimulus bench: checks / failures | 305,892 / 0 | | tests/rtl/lc_seq_tb.sv, `make rtl-test` (CI) |
 | flow: violations after detailed routing | 0 | 0 | flow/run.sh, the kit's stock OpenROAD flow (CI) |
@@ -273,52 +278,71 @@ Each is a patch that signoff applies to a copy of the project; each must fail it
 
 | patch | what it plants | caught by (CI) |
 |---|---|---|
-| tests/faults/gsw_swapped_shifter.patch | the gain switch and its dummy on the shifter's swapped outputs | hg_gain: 3.6 to 5.2 uV/e- at the corners |
+| tests/faults/gsw_swapped_shifter.patch | the gain switch and its dummy on the shifter's swapped outputs | hg_gain: 4.8 to 8.9 uV/e- at the corners (CI) |
 | tests/faults/lc_core_lvs_dummy_on_out.patch (signoff/lc_core.toml) | the gain-switch dummy's source on OUT in the layout | LVS |
-| tests/faults/seq_srh_az_same_edge.patch | SRH and AZ open on the same edge in rtl/lc_seq.sv | logic_bench: 1625 failures |
-| tests/faults/bias_sample_switch_stuck.patch | lc_bias's load-bias sampling switch tied on, so the mirrored reference's noise stays | model_fwhm59: 182.3 eV at tt (138.8 without it) |
+| tests/faults/lc_cmp_lvs_cth_on_sfo.patch (signoff/lc_cmp.toml) | the threshold unit's bottom plate on SFO instead of the plate p in the layout | LVS |
+| tests/faults/seq_srh_az_same_edge.patch | SRH and AZ open on the same edge in rtl/lc_seq.sv | logic_bench: 1630 failures (`make logic-tb` on a patched copy) |
+| tests/faults/bias_sample_switch_stuck.patch | lc_bias's load-bias sampling switch with its gate on VDDA, in the schematic and the layout alike, so the mirrored reference's noise stays | model_fwhm59: 157.3 eV at tt (CI; 130.0 without it; the bar now 145 eV, docs/notes/fault-fwhm-bar.md) |
+
+Each patch applies to a clean copy with no fuzz (tests/test_faults.py).
 
 ## Noise
 
 | term (e- rms) | tt | fast_hot | source |
 |---|---|---|---|
-| hg_erms (the row: .noise with CDS weighting at 1 ms, plus the holds' kT/C) | 8.77 | 10.30 | noise (CI) |
-| of which thermal | 5.0 | 7.1 | noise |
-| of which flicker | 7.0 | 7.4 | noise |
+| hg_erms (the row: .noise with CDS weighting at 1 ms, plus the holds' kT/C) | 7.50 | 8.92 | noise (CI) |
+| of which thermal | 4.0 | 6.1 | noise |
+| of which flicker | 6.2 | 6.4 | noise |
 | of which the two holds' kT/C | 1.1 | 1.2 | noise |
-| window drift's rms over a uniform arrival in 1 ms (drift / sqrt(12)) | 2.5 | 2.5 | window (CI): +8.6 and -8.6 e- |
-| line width estimate, both in quadrature | 9.1 | 10.6 | |
+| window drift's rms over a uniform arrival in 1 ms (drift / sqrt(12)) | 2.9 | 1.5 | window (CI): +10.2 and -5.1 e- |
+| line width estimate, both in quadrature | 8.0 | 9.0 | |
 
-Split by device (noise bench's per-source spectra with the same CDS weighting, extracted,
-`signoff sim ... noise`, this layout with the earlier 0.55u reset switch at tt, and this
-commit at fast_hot): the input device 7.6 e- at tt (77 % of the power, mostly its flicker:
-gate area 1.2 um2 in strong inversion); the CSA's load 3.6 e- (its four fingers); at fast_hot
-the input device 8.0 e- and DET's leakage shot noise through the reset switch's junction 6.0 e-
-before that switch went to its minimum width (then 10.9 e- in all, now 10.3). The bias
-reference mirrored into the CSA's load, 80 % of the noise before the load's bias was sampled,
-is under 1 e- now (the sample taken while the reset is on falls out of the CDS;
-docs/notes/mirrored-bias-noise.md). The first plan's budget (thermal 10, flicker 5 e-) is
-replaced by these measured terms: flicker of the input device is the largest.
+The sensor pad's estimate on DET (2.2 fF to VDDA) is in every run. Split by device at fast_hot
+(the noise bench's per-source spectra of the CI run with the row's CDS weighting, extracted):
 
-## Thresholds: spread and budget
+| device | e- rms |
+|---|---|
+| input device (4.8u x 0.5u, two fingers), flicker | 6.14 |
+| reset switch, DET's junction leakage (shot noise over the 1 ms CDS) | 4.31 |
+| input device, thermal | 2.90 |
+| CSA load (four fingers), thermal / flicker | 2.52 / 1.58 |
+| signal hold's sampling switch, thermal | 0.80 |
+| lc_bias, each device | under 0.75 |
 
-The thresholds are fixed in volts below VDDA, so in electrons they follow the channel's high
-gain. Event threshold (target 274 e-): 254 to 272 e- over the locked corners (extracted),
-231 to 294 e- in the crossings (passives against the transistors, schematic with the drawn
-metal); mismatch sigma 3.05 e- at tt (CI, 20 samples), 9.2 e- at 3 sigma; 11 to 12 e- per
-10 mV of VDDA (supply_evt). High threshold (target 2192 e-): 2155 to 2173 e- over the corners,
-1957 to 2392 e- in the crossings, mismatch 10.4 e- sigma (cmp_thr, 20 samples at tt, a
-`signoff sim` run during the comparator's design on the drawn core of that time). Budget for the event threshold: 274 e- +- 45 e- (corners and
-passives), +- 10 e- (3 sigma mismatch), +- 12 e- per 10 mV of supply. They do not track the
-gain; making them do so (a threshold given as charge at DET) is open.
+The goal of 10 e- is met at every corner; the aim of 8 e- at tt and slow_cold, not at fast_hot,
+where the input device's flicker and the reset switch's junction leakage stay. The input gate
+went from 1.2 to 2.4 um2 against about 12 fF of other input capacitance (the optimum input
+area of the pinned-depleted-diode SOI pixel paper, section 3), and OUT's MIM from 150 to
+384 fF for the thermal terms' bandwidth (docs/notes/noise-with-pad.md). The bias reference
+mirrored into the CSA's load is under 1 e- (its sample, taken while the reset is on, falls out
+of the CDS; docs/notes/mirrored-bias-noise.md).
+
+## Thresholds in electrons
+
+The thresholds are given in volts below VDDA, so in electrons they follow the channel's high
+gain. One set of column offsets serves every corner: the high threshold is set from the highest
+gain and the event threshold from the lowest (docs/notes/thresholds-in-electrons.md).
+
+| | locked corners (extracted, CI) | crossed corners (lc_fringe, CI) | bound |
+|---|---|---|---|
+| event threshold (e-) | 223.0 to 229.2 | 214.7 to 262.2 | <= 274 (1 keV) |
+| high threshold (e-) | 2546 to 2548 | 2327 to 2834 | >= 2192 (8 keV) |
+| the high gain's range over the high threshold | 1.81 to 2.52 | 1.96 to 2.53 | >= 1.1 |
+
+Mismatch: event threshold sigma 2.27 e- at tt (CI, 20 samples); 8.2 to 8.5 e- per 10 mV of VDDA
+(supply_evt). So the iron K lines (6.4 to 7.0 keV, at most 1918 e-) stay in high gain at every
+corner, and no high-gain event clips before its gain is chosen. The high gain's range is SFO's
+ceiling less its level at V_HG0, in electrons at the small-signal gain at SFO (cmp_thr); near
+the ceiling the gain compresses, so the figure overstates the linear range by that part.
 
 ## Reset levels
 
 V_LG0 (OUT after the reset opens, low gain) and V_HG0 (after the gain switch opens) from
 hg_gain at each corner: the window is V_LG0 >= 0.65 V (the CSA's floor, 0.44 to 0.50 V, plus
-0.15 V) and V_HG0 - V_LG0 <= 100 mV. Extracted: 0.80 to 1.13 V and 17 to 21 mV (CI); crossed:
-0.72 to 1.08 V and 4 to 11 mV (lc_fringe); 8 mismatch samples at tt: V_HG0 - V_LG0 16 to 23 mV
-(`signoff sim ... hg_gain --corner tt --samples 8`, with the earlier 0.55u reset switch).
+0.15 V) and V_HG0 - V_LG0 <= 100 mV. Extracted: 0.77 to 1.04 V and 19.9 to 27.5 mV (CI);
+crossed: 0.71 to 1.04 V and -0.02 to 3.6 mV (lc_fringe); earlier, with x's 4 x 4 um shield and
+the 0.55u reset switch, 8 mismatch samples at tt gave V_HG0 - V_LG0 16 to 23 mV (`signoff sim ...
+hg_gain --corner tt --samples 8`).
 
 ## Curves
 
@@ -334,6 +358,14 @@ hg_gain at each corner: the window is V_LG0 >= 0.65 V (the CSA's floor, 0.44 to 
 
 ![lc_core layout](img/lc_core_layout.png)
 
+![lc_cmp layout](img/lc_cmp_layout.png)
+
+![lc_sh layout](img/lc_sh_layout.png)
+
+![lc_ls layout](img/lc_ls_layout.png)
+
+![lc_bias layout](img/lc_bias_layout.png)
+
 docs/plots.py draws the gain, transfer, noise and reset-level plots from the CI run folders of
 this commit (lobe_charge: extracted; lc_fringe's corners: schematic with the drawn metal) and
 from `make sweeps` (hg_gain at tt over -40, 0, 27, 60 C and over VDDA 2.97 to 3.63 V,
@@ -345,14 +377,19 @@ layout pictures are layout/lc_core.py's (`make layout`) and flow/picture.py's (l
 
 ## Not yet met or not yet measured
 
-- The noise goal of 10 e- is met at tt and slow_cold and missed at fast_hot (10.3 e-): the input
-  device's flicker.
-- DET's capacitance to VSS is 0.104 fF extracted, over the 0.05 fF budget: Magic's fringe to the
-  substrate through the n-well (docs/extraction.md); the supply-step row holds (16.2 e- worst).
-- The thresholds do not track the gain (above); the model's event threshold differs from the
-  transistors' by 29 e- at fast_hot, cause not found (Model and spectra).
-- The power bench runs about 16 minutes at tt with the routed sequencer (10 with the synthesised
-  one), over the 2-minute aim for one bench at one corner (signoff/pending, power-bench-time).
+- The noise aim of 8 e- is missed at fast_hot (8.92 e-; the goal of 10 e- is met at every
+  corner): the input device's flicker and the reset switch's junction leakage.
+- DET's capacitance to VSS is 0.116 fF extracted, over the 0.05 fF budget: Magic's fringe to the
+  substrate beside the n-well (docs/extraction.md); the supply step holds at 9.5 e-.
+- The wires between the blocks and the sensor pad on DET are estimates (spice/lc_front.spice);
+  their couplings into DET and x are not known until the channel is drawn.
+- The drawn comparator's flip in the idle cycle before THL closes falls again 49 to 55 ns after
+  THL closes at the fast corners, 45 ns before the sequencer's first window sample
+  (docs/notes/thresholds-in-electrons.md).
+- The schematic with the drawn metal runs its devices with the kit's pre-layout parasitics,
+  the extracted netlists without (signoff/pending, est-pre-layout).
+- The power bench runs about 16 minutes at tt with the routed sequencer, over the 2-minute aim
+  for one bench at one corner (signoff/pending, power-bench-time).
 - Signoff extracts once, at nominal: the extracted metal does not follow the capacitance corner
   (signoff/pending, extraction-nominal; the schematic with the drawn metal stands in).
 - The routed sequencer has no LVS of its own and no timing simulation with the flow's delays;
