@@ -51,61 +51,51 @@ their extracted values.
 ## Results
 
 Worst of the corners tt, slow_cold and fast_hot unless a corner is named. **Extracted**:
-`signoff run signoff/lobe_charge.toml` in CI on a clean clone (2026-12-23), lc_core from its
-extracted layout. **Schematic**: `make estimates` (crossings/estimates.toml, the same benches,
-outside CI, same day), lc_core's schematic with its drawn metal at the extracted values as the
-kit's cparasitic, which follows the capacitance corner (so the high gain spreads there and
-not in the extracted column, whose extraction is made once, at nominal). The full table, the
-curves and what is still open are in docs/datasheet.md.
+`signoff run signoff/lobe_charge.toml` in CI on a clean clone (2026-12-23, commit a433616),
+every block (lc_core, lc_cmp, lc_sh, lc_ls, lc_bias) simulated from its extracted layout; the
+wires between the blocks and the sensor pad on DET (2.2 fF to VDDA, 16 aF to VSS) are estimates
+in spice/lc_front.spice until the channel is drawn. The full table, the schematic and model
+columns, the curves and what is still open are in docs/datasheet.md.
 
-| figure | schematic | extracted | limit | bench |
-|---|---|---|---|---|
-| high-gain conversion gain at the hold (uV/e-) | 239 (slow_cold) to 292 | 263.9 (slow_cold) to 264.4 | >= 150 | hg_gain |
-| low-gain INL, 0 to 40 keV (% FS) | 0.46 | 0.37 | <= 2 | lg_lin |
-| high-gain noise, CDS at 1 ms (e- rms) | 10.75 (fast_hot); 9.7 at tt | 10.30 (fast_hot); 8.8 at tt | <= 20 (goal 10: missed at fast_hot) | noise |
-| supply step +-10 mV (e-) | 16.8 (slow_cold) | 16.2 (fast_hot) | <= 20 | supply_step |
-| CSA phase margin, low gain / under reset (deg) | 91.1 / 70.4 | 91.1 / 70.4 (1) | >= 55 / >= 45 | loop |
-| comparator auto-zero phase margin (deg) | 90.7 | 90.7 | >= 45 | cmp_az |
-| 5.9 and 22.2 keV events: misses | 0, and in 8 mismatch samples | 0, and in 8 mismatch samples | 0 | accept |
-| worst event error against charge x gain (%) | 0.10; 0.13 of 8 mismatch samples | 0.16; 0.17 of 8 mismatch samples | <= 3 | accept |
-| 30 and 40 keV in event mode: misses / error (%) | 0 / 0.16 | 0 / 0.21 | 0 / 3 | lg_evt |
-| photons on both sides of the auto-zero's end: misses / error (%) | 0 / 0.19 | 0 / 0.21 | 0 / 3 | az_edge |
-| event mode under VDDA steps and ramp: false flags / threshold shift (e- per 10 mV) | 0 / 11.9 | 0 / 11.6 | 0 / 20 | supply_evt |
-| event threshold spread, 20 mismatch samples (e- sigma) | 2.3 | 3.05 | goal 30 | cmp_thr |
-| 1 ms event window: false flags / late event error / drift | 0 / 0.66 % / -10.2 e- (fast_hot) | 0 / 0.59 % / +8.6 e- (tt) and -8.6 e- (fast_hot) | 0 / 3 % / +-30 e- | window |
-| power, one event cycle at tt (uW) | 72.0 (synthesised sequencer) | 73.7 (analog 55.7, logic 17.9 with the routed sequencer as kit cells) | <= 120 | power |
-| lc_core alone: high gain at SFO (uV/e-) | | 261.4 | >= 150 | core (signoff/lc_core.toml) |
-| capacitance corner crossed and ff 60 C 2.97 V: misses / error / V_LG0 / A0 | 0 / 0.12 % / 0.72 V / 68.4 dB | | 0 / 3 % / >= 0.65 V / >= 66 dB | lc_fringe (CI, schematic with the drawn metal) |
-| sequencer: unknown outputs after reset | 0 | | 0 | logic_reset (Icarus) |
-| model against the transistors: worst gain disagreement, both gains (%) | | 0.30 (slow_cold); 0.07 at tt | <= 3 | model (model) |
-| model: 5.9 keV FWHM in high gain, 2,000 events at tt (eV) | | 138.8 | <= 160 (own row) | model (model) |
-| sequencer around the model: checks / failures | | 13,018 / 0 | >= 20 / 0 | logic_tb (Icarus) |
-| sequencer routed by the stock OpenROAD flow: violations / worst setup, hold slack slow and fast (ns) | | 0 / 4.70, 0.38 and 4.88, 0.13 | 0 / >= 0 | flow (routed, 5 % derate) |
+| figure | extracted (CI) | limit | bench |
+|---|---|---|---|
+| high-gain conversion gain at the hold (uV/e-) | 262.7 (slow_cold) to 264.3 | >= 150 | hg_gain |
+| low-gain INL, 0 to 40 keV (% FS) | 0.53 | <= 2 | lg_lin |
+| high-gain noise, CDS at 1 ms, with the pad's estimate (e- rms) | 8.92 (fast_hot); 7.50 at tt, 6.59 at slow_cold | <= 20 (goal 10 met at every corner; aim 8 missed at fast_hot) | noise |
+| supply step +-10 mV (e-) | 9.54 (slow_cold) | <= 20 (own bar 12) | supply_step |
+| CSA phase margin, low gain / under reset (deg) (1) | 109.8 / 72.2 | >= 55 / >= 45 | loop |
+| comparator auto-zero phase margin (deg) (1) | 90.8 | >= 45 | cmp_az |
+| 5.9 and 22.2 keV events: misses / worst error (%) | 0 / 0.13; 0 / 0.13 in 8 mismatch samples | 0 / 3 | accept |
+| 30 and 40 keV in event mode: misses / error (%) | 0 / 0.09 | 0 / 3 | lg_evt |
+| photons on both sides of the auto-zero's end: misses / error (%) | 0 / 0.30 | 0 / 3 | az_edge |
+| event mode under VDDA steps and ramp: false flags / threshold shift (e- per 10 mV) | 0 / 8.5 | 0 / 20 | supply_evt |
+| event threshold / high threshold (e-) | 223.0 to 229.2 / 2546 to 2548 (crossed: 214.7 to 262.2 / 2327 to 2834) | <= 274 / >= 2192 (own) | cmp_thr (lc_fringe) |
+| the high gain's range over the high threshold | 1.81 (crossed: 1.96) | >= 1.1 (own) | cmp_thr |
+| event threshold spread, 20 mismatch samples (e- sigma) | 2.27 | goal 30 | cmp_thr |
+| 1 ms event window: false flags / late event error / drift | 0 / 0.56 % / +10.2 e- (tt) and -5.1 e- (fast_hot) | 0 / 3 % / +-30 e- | window |
+| power, one event cycle at tt (uW) | 73.8 (analog 55.8, logic 17.9 with the routed sequencer as kit cells) | <= 120 | power |
+| model against the transistors: gains / thresholds (%) | 0.39 / 1.15 | <= 3 / <= 3 (own) | model |
+| model: 5.9 keV FWHM in high gain, 2,000 events at tt (eV) | 130.0 | <= 145 (own) | model |
+| sequencer routed by the stock OpenROAD flow: violations / worst setup, hold slack slow and fast (ns) | 0 / 4.70, 0.38 and 4.88, 0.13 | 0 / >= 0 | flow |
+| each drawn block's own row | lc_core 261.0 uV/e-; lc_cmp slope +0.07 %, offset 3.9 to 5.9 mV; lc_sh 0.8 uV; lc_ls 1.23 ns, 0.61 to 0.69 ns; lc_bias 5.5 % | see Layout | signoff/CELL.toml |
 
-(1) The loop bench breaks the loop at OUT inside the core, so it builds lc_core from its
-sub-blocks with the drawn metal at its extracted values in both columns.
+(1) The loop and cmp_az benches break the loop inside lc_core or lc_cmp, so they build that block
+from its sub-blocks with its drawn metal at the extracted values (schematic with the drawn
+metal).
 
-`make estimates` (run before the model, logic bench and flow were built) ended SIGNOFF FAIL on
-the rows whose benches it does not hold: the model, logic and flow rows, which
-signoff/lobe_charge.toml runs.
-
-The model column: the real-number model with the parameters that the model bench takes from
-block runs at each corner (CI). Spectra from the model (`make spectrum`, 10,000 events at tt):
-5.9 keV FWHM 137.6 eV in high gain and 147.1 eV in fixed low gain, 22.2 keV 244.5 eV
-(docs/datasheet.md, Model and spectra).
-
-Listed in signoff/pending: the power bench takes about 16 minutes at tt with the routed
-sequencer, over the 2-minute aim for one bench at one corner (docs/notes/power-bench.md), and
-three 'tool:' items of signoff. Every part of the specification is built.
+Listed in signoff/pending: the power bench's run time (about 16 minutes at tt), the _est
+schematics' pre-layout device parasitics, and three 'tool:' items of signoff. Every part of the
+specification is built.
 
 ## Commands
 
-    make sim     # one 5.9 keV and one 22.2 keV event through the channel at typical:
-                 # flag, gain and CDS of each (the accept bench, extracted core)
+    make sim     # one 5.9 keV and one 22.2 keV event through the channel at typical: each
+                 # flagged or not, its gain, CDS and error (the accept bench, extracted blocks);
+                 # needs PYTHON_EXE with klayout and gdstk (it names the install command)
     make check   # the tests: pytest, the sequencer's Icarus benches, then signoff run on
-                 # each configuration in signoff/ (the core's layout first), then
-                 # make metal-check (the schematic's metal against the extraction)
-    make layout  # build/gds/lc_core.gds (never committed) and docs/img/lc_core_layout.png
+                 # each configuration in signoff/ (the blocks' layouts first), then
+                 # make metal-check (each block's _est metal against its extraction)
+    make layout  # build/gds/CELL.gds for every drawn block (never committed) and docs/img/CELL_layout.png
     make logic-tb    # the sequencer's self-checking bench around the channel model (Icarus)
     make flow-check  # lc_seq through the stock OpenROAD flow into build/flow/, then its figures
     make spectrum    # outside CI: Mn K-alpha/K-beta and 22.2 keV spectra from the model
@@ -121,8 +111,8 @@ CI (.ci/run) installs what it uses, builds the co-simulation and the synthesised
 source, runs `make check` and prints signoff/pending; the time it took is printed at its end and
 recorded below.
 
-CI time: 21 min 44 s (commit 850eb52) and 21 min 8 s (commit 37ed094) on a
-clean clone beside the shared folder with an empty HOME (8 cores, 2026-12-23, the same figures, with the model, the logic bench and the flow; SIGNOFF PASS on all
-three configurations). The power bench alone takes about 16 minutes of it, in parallel with the
-others; the flow about 2 minutes before signoff starts. The three runs before, without the
-model, logic bench and flow: 15 min 13 s, 13 min 36 s and 11 min 49 s.
+CI time: 18 min 50 s on a clean clone beside the shared folder with an empty HOME and
+PYTHON_EXE unset (8 cores, 2026-12-23, commit a433616; SIGNOFF PASS on all seven
+configurations). .ci/run now also prints the time of `make check` alone. `make sim` builds only
+the two-sequencer co-simulation and the drawn blocks' GDS (about a minute and a quarter of
+simulation at tt on this machine, measured in the work tree; not yet timed on a fresh clone).
