@@ -67,15 +67,15 @@ metal), 2026-12-23; the CI run of the same commit is in the README.
 
 | id | finding | answered by | result now |
 |---|---|---|---|
-| G1 | the thresholds fixed in volts follow C1 in electrons: a 7.0 keV event took low gain at ss, 2.97 V, 60 C, cap bcs | one set of column offsets set from the ends of the gain's spread (benches/thresholds.inc: d_r 0.1, d_l 0.310, d_h 2.697 V); cmp_thr prints the high gain's range (SFO's ceiling less V_HG0, in electrons); rows thr_hi_e, thr_lo_e, hg_range and their fringe_ twins; the failing case kept as lc_fringe's corner ss_hot_lov_cbcs (docs/notes/thresholds-in-electrons.md) | high threshold 2317 to 2826 e- (at least 2192), event threshold 209.6 to 259.2 e- (at most 274), range at least 1.87 times the high threshold, over the three locked and four crossed corners |
-| G2 | the model's event threshold 29 e- above the transistors' at fast_hot | the model bench runs cmp_thr on its own netlist and compares both of the model's thresholds (row model_thr, at most 3 %); the cause: lc_cmp alone was driven from sources, not by the follower and kit buffers as in the channel (docs/notes/model-thresholds.md) | thr_err_pct 0.93 % at tt, 1.35 % at fast_hot (was 10.1 and, with lc_ls and lc_bias extracted, 12.1 %) |
+| G1 | the thresholds fixed in volts follow C1 in electrons: a 7.0 keV event took low gain at ss, 2.97 V, 60 C, cap bcs | one set of column offsets set from the ends of the gain's spread (benches/thresholds.inc: d_r 0.1, d_l 0.310, d_h 2.697 V); cmp_thr prints the high gain's range (SFO's ceiling less V_HG0, in electrons); rows thr_hi_e, thr_lo_e, hg_range and their fringe_ twins; the failing case kept as lc_fringe's corner ss_hot_lov_cbcs (docs/notes/thresholds-in-electrons.md) | high threshold 2327 to 2834 e- (at least 2192), event threshold 214.7 to 262.2 e- (at most 274), range at least 1.81 times the high threshold, over the three locked and four crossed corners (CI) |
+| G2 | the model's event threshold 29 e- above the transistors' at fast_hot | the model bench runs cmp_thr on its own netlist and compares both of the model's thresholds (row model_thr, at most 3 %); the cause: lc_cmp alone was driven from sources, not by the follower and kit buffers as in the channel (docs/notes/model-thresholds.md) | model_thr 1.15 / 1.12 / 1.00 % at tt / slow_cold / fast_hot (CI; was 10.1 %, and 12.1 % with lc_ls and lc_bias extracted, before the comparator was driven and ramped as in the channel) |
 | G3 | the noise goal missed at fast_hot (10.3 e-) | input device 4.8u x 0.5u (gate area 2.4 um2 against about 12 fF of other input capacitance), 384 fF on OUT for the thermal terms' bandwidth; the split by device in the datasheet (docs/notes/noise-with-pad.md) | 7.50 / 6.60 / 8.92 e- at tt / slow_cold / fast_hot with the pad's estimate (noise, extracted): goal 10 e- met at every corner, aim 8 e- missed at fast_hot (input device's flicker 6.1, the reset switch's junction leakage 4.3 e-) |
 | G4 | supply step 16.2 e- of 20 | x's shield 12 x 12 um (220 fF) on a Metal5 VDDA apron; own row supply_step_own at most 12 e- (docs/notes/supply-step-pad.md) | 9.5 e- at tt, slow_cold and fast_hot with the pad's estimate (supply_step, extracted): bar and aim met |
 | G5 | CI rested on whichever python3 came first | .ci/run picks a python that imports klayout (the EDA install's, then PATH's), installs gdstk there, checks both and exports PYTHON_EXE; stops with a message naming what is missing | CI green with PYTHON_EXE unset and set (README) |
 | G6 | the layout fault's patch applied only by fuzz | patches regenerated against the present files; tests/test_faults.py applies each under tests/faults/ to a copy with patch -F0 and fails on fuzz or offset | every patch applies with no fuzz (pytest) |
 | G7 | pending's stderr-figures row said "not reproduced" | reproduced with a two-line command bench in a throw-away project; the row says how | signoff/pending, stderr-figures |
 | G8 | only lc_core drawn; couplings into DET and x unknown; no pixel | first the blocks: lc_sh, lc_ls, lc_bias and lc_cmp drawn and extracted into every bench; the channel's top cell, the pad and the pixel come next | each drawn block DRC and LVS clean with its own row (signoff/lc_sh.toml, lc_ls.toml, lc_bias.toml) |
-| G9 | `make sim` placed and routed the sequencer and printed flags as volts | `make sim` builds the co-simulation and the drawn blocks only, checks PYTHON_EXE for klayout and gdstk and names the install command, and prints each event as flagged or not, its gain, its CDS and its error | README: the time of `make sim` and of `make check` on a fresh clone |
+| G9 | `make sim` placed and routed the sequencer and printed flags as volts | `make sim` builds the co-simulation and the drawn blocks only, checks PYTHON_EXE for klayout and gdstk and names the install command, and prints each event as flagged or not, its gain, its CDS and its error | `make sim` prints each event as described (work tree, tt, about 70 s); not yet timed on a fresh clone; .ci/run now prints the time of `make check` on its clean clone |
 | Q1 | the sensor pad had no budget | its estimate on DET in spice/lc_front.spice (2.2 fF to VDDA, 16 aF to VSS), so that G3 and G4 were cured with it | in every channel bench since; the pad is drawn with the channel's top cell, next |
-| Q3 | the schematic runs lose the drawn metal | each drawn block: spice/BLOCK.spice devices only (with BLOCK_parts.spice), spice/BLOCK_est.spice with its metal at the extracted values, `make metal-check` for every block with an _est file; lc_front, lc_fringe and the crossings use the _est files | metal-check: lc_core 26 of 26, lc_sh 38 of 38, lc_ls 19 of 19, lc_bias 21 of 21 within 2 % |
-| Q5 | the proposed lc_cmp row fails by the fixed offset | lc_cmp's row as its law from two plate steps, driven by the real follower: slope within 5 % of Cth/Cc, offset within a budget from G1's bounds (signoff/lc_cmp.toml) | see signoff/lc_cmp.toml and the datasheet |
+| Q3 | the schematic runs lose the drawn metal | each drawn block: spice/BLOCK.spice devices only (with BLOCK_parts.spice), spice/BLOCK_est.spice with its metal at the extracted values, `make metal-check` for every block with an _est file; lc_front, lc_fringe and the crossings use the _est files | metal-check: lc_core 26 of 26, lc_cmp 85 of 85, lc_sh 38 of 38, lc_ls 19 of 19, lc_bias 21 of 21 within 2 % (CI) |
+| Q5 | the proposed lc_cmp row fails by the fixed offset | lc_cmp's row as its law from two plate steps, driven by the real follower: slope within 5 % of Cth/Cc, offset within a budget from G1's bounds (signoff/lc_cmp.toml) | slope +0.05 to +0.07 %, offset 3.9 to 5.9 mV against -6 to 10 mV (CI, extracted); SIGNOFF PASS with its LVS fault caught |
