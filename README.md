@@ -111,8 +111,8 @@ CI (.ci/run) installs what it uses, builds the co-simulation and the synthesised
 source, runs `make check` and prints signoff/pending; the time it took is printed at its end and
 recorded below.
 
-CI time: 18 min 50 s on a clean clone beside the shared folder with an empty HOME and
-PYTHON_EXE unset (8 cores, 2026-12-23, commit a433616; SIGNOFF PASS on all seven
-configurations). .ci/run now also prints the time of `make check` alone. `make sim` builds only
-the two-sequencer co-simulation and the drawn blocks' GDS (about a minute and a quarter of
-simulation at tt on this machine, measured in the work tree; not yet timed on a fresh clone).
+CI time: 17 min 32 s (make check 16 min 7 s of it) on a clean clone beside the shared folder
+with an empty HOME and PYTHON_EXE unset (8 cores, 2026-12-23, commit 38ee4b0; SIGNOFF PASS on all
+seven configurations); 18 min 50 s at commit a433616, whose figures the results table gives.
+`make sim` builds only the two-sequencer co-simulation and the drawn blocks' GDS (about 70 s at
+tt in the work tree; not yet timed on a fresh clone).
