@@ -1,8 +1,9 @@
 # lobe-charge datasheet
 
 Dual-gain charge-sensitive readout channel for one pixel, IHP SG13G2. A detector charge
-(electrons drawn out of DET into VDDA) becomes a held reset level and a held signal level in
-one of two gains; the in-pixel two-threshold chopper comparator picks the gain for each event.
+(electrons collected on DET, a current drawn out of DET into VDDA) becomes a held reset level
+and a held signal level in one of two gains; the in-pixel two-threshold chopper comparator
+picks the gain for each event.
 
 Where the figures come from:
 - **extracted**: `signoff run signoff/lobe_charge.toml` in CI on a clean clone (2026-12-23,
@@ -39,7 +40,7 @@ fast_hot (ff, 60 C, 3.63 V / 1.32 V, cap and res bcs).
 | outputs | HRL, HRH (reset levels, low and high gain), HS (signal level), on 100 fF MIM capacitors with their bottom plates on VDDA; their routes to the readout switch run over VDDA; FLAG, GAIN, VALID from lc_seq |
 | thresholds | given by the column as VDDA minus an offset: VTHR = VDDA - 0.100 V, VTHL = VDDA - 0.310 V (event: at most 1 keV at every corner), VTHH = VDDA - 2.697 V (high: at least 8 keV at every corner, inside the high gain's range); benches/thresholds.inc |
 | modes | 00 event (gain per event), 01 fixed high gain, 10 fixed low gain |
-| power-up | hold rst_n low for at least 2 us after VDDA is up: the 1 uA reference charges the CSA load's held bias (about 0.6 pF) in about 0.6 us; with 0.5 us the CSA railed at slow_cold (benches/window.sp's header) |
+| power-up | hold rst_n low for at least 2 us after VDDA is up: the 1 uA reference charges the CSA load's held bias (about 0.6 pF) in about 0.6 us; with 0.5 us the CSA railed at slow_cold (benches/window.sp's header). Bring VDDL up no later than VDDA. With VDDL later, node x rises with VDDA and RESET does not clear it, so the first event after power-up lands low, outside its 3 % acceptance |
 | MIM area | 875 um2 of working MIM a channel: holds 3 x 66, OUT 256, bias 180 (of which 144 hold the CSA load's sampled bias), x 144, SFO 64, comparator 34; and 108 um2 of dummy units round the comparator's array (983 um2 drawn) |
 | drawn blocks | lc_core 119.5 x 40.5 um (4833 um2, signoff's LVS area), lc_cmp 63.6 x 44.3 (2820), lc_sh 42.9 x 19.5 (837), lc_ls 8.3 x 12.1 (101; nine in a channel: 906), lc_bias 33.6 x 17.3 (581): 9976 um2 of blocks; each DRC and LVS clean with its own row (signoff/CELL.toml) |
 | channel | lc_front 142.68 x 90.50 um (12,913 um2), DRC, LVS and LEF clean with its own row (signoff/lc_front.toml); its LEF build/lef/lc_front.lef (CLASS BLOCK, pins on their nets' metal at the edge, obstructions over the rest); the nine controls and COUT on the south edge, VSS, VTHR/L/H and IREF on the west, VDDA, VDDL, HRL, HRH and HS on the east |
