@@ -28,3 +28,17 @@ hit. Cause not isolated; the step collapses in ngspice's gear integration with t
 reltol 1e-3. Tried on that run's own netlist (ngspice in a copy of its folder): reltol 1e-4 ran
 past the point, slowly (about 2.5 times); a largest step of 5 ns instead of 10 ns ran the whole
 frame set in about 7 minutes. Fix: the 5 ns largest step in benches/row3.sp.
+
+## Time-out on a slower machine
+
+CI on a fresh clone at 567a4f0 (2026-12-24, a machine of eight 2.0 GHz Xeon cores) ended SIGNOFF
+FAIL on lobe_charge: row3 gave no value at any corner, "ngspice had not finished after 10
+minutes". Its deck and the channel were the same as in the green runs of 2026-12-23, where row3
+took 275 to 286 s a corner. Cause: run time, not a hang: the same deck, run by hand alone at tt in
+a copy of its folder, finished in 860 s (844 s of transient, 27,917 accepted points of 33,108,
+92,805 iterations, 644 s of it in the devices' load), the points spread evenly over the 42 us
+(390 to 830 a microsecond, no collapsed step), and printed the figures of the
+earlier runs at tt (crosstalk 0.077 and 0.173 e-, no neighbour flag, no miss). The power bench of
+the same CI run took 30.4 min against 22 to 25 min before, so this machine is slower on every
+deck, and row3 more than the rest. Fix: row3's time-out raised to 30 minutes, signoff's cap for
+one run; the deck is unchanged.
