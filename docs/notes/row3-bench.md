@@ -40,5 +40,7 @@ a copy of its folder, finished in 860 s (844 s of transient, 27,917 accepted poi
 (390 to 830 a microsecond, no collapsed step), and printed the figures of the
 earlier runs at tt (crosstalk 0.077 and 0.173 e-, no neighbour flag, no miss). The power bench of
 the same CI run took 30.4 min against 22 to 25 min before, so this machine is slower on every
-deck, and row3 more than the rest. Fix: row3's time-out raised to 30 minutes, signoff's cap for
-one run; the deck is unchanged.
+deck, and row3 more than the rest. Fix: row3's time-out raised to 30 minutes; the deck is
+unchanged. In the next CI run row3 took 15.5 to 16.7 min a corner, and the power bench beside it
+ran past its 40-minute time-out, so that time-out is now 80 minutes (signoff/pending,
+power-bench-time).
