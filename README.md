@@ -143,7 +143,10 @@ CI time: 51 min 13 s (make check 46 min 51 s of it; the power bench 39 min 45 s,
 unset (CI took the EDA install's python), on 2026-12-24's machine (8 cores of a 2.0 GHz Xeon),
 commit 395c573: over the 30-minute aim (signoff/pending power-bench-time). SIGNOFF PASS on
 lc_bias, lc_cmp, lc_core, lc_fringe, lc_front, lc_ls and lc_sh; SIGNOFF OPEN on lobe_charge,
-whose one failing row, model_thr, stands in signoff/pending. The figures compared (hg_gain,
+whose one failing row, model_thr, stands in signoff/pending. With PYTHON_EXE set to the same
+python, at commit a0414d1 (README and docs only after 395c573): green, 45 min 33 s (make check
+41 min 3 s; the power bench 34 min 14 s, row3 12.6 to 13.1 min a corner), the same verdicts.
+The figures compared (hg_gain,
 hg_noise, supply_step, power, xtalk_59, xtalk_222, model_thr, model_fwhm59) are those of the run
 at commit 5995512 that the results table names, at the table's precision. This machine is slower
 than 2026-12-23's: CI at 567a4f0 failed with row3 past its 10-minute time-out, and at be69b16
