@@ -102,9 +102,8 @@ Listed in signoff/pending: the model's thresholds against the transistors' on th
 channel (3.39 % at tt, over the own 3 %), the sensor pad's capacitance (3.01 fF to VDDA against
 2.2, and 37 aF to VSS against 16, the latter a 'tool:' item of Magic's extraction), the pixel's
 pitch (142.68 um against 130), the schematic runs outside CI (crossings, estimates) that name x
-and a as the hierarchy does, the power bench's run time (22 to 25 minutes at tt on 2026-12-23's machine, about 40 on
-2026-12-24's), the _est
-schematics' pre-layout device parasitics, and 'tool:' items of signoff (the antenna rules among
+and a as the hierarchy does, the power bench's run time (22 to 25 minutes at tt on 2026-12-23's
+machine, 34 to 40 on 2026-12-24's), the _est schematics' pre-layout device parasitics, and 'tool:' items of signoff (the antenna rules among
 them, for which `make antenna` stands in). Every part of the specification is built.
 
 ## Commands
@@ -145,18 +144,17 @@ commit 395c573: over the 30-minute aim (signoff/pending power-bench-time). SIGNO
 lc_bias, lc_cmp, lc_core, lc_fringe, lc_front, lc_ls and lc_sh; SIGNOFF OPEN on lobe_charge,
 whose one failing row, model_thr, stands in signoff/pending. With PYTHON_EXE set to the same
 python, at commit a0414d1 (README and docs only after 395c573): green, 45 min 33 s (make check
-41 min 3 s; the power bench 34 min 14 s, row3 12.6 to 13.1 min a corner), the same verdicts.
-The figures compared (hg_gain,
-hg_noise, supply_step, power, xtalk_59, xtalk_222, model_thr, model_fwhm59) are those of the run
-at commit 5995512 that the results table names, at the table's precision. This machine is slower
-than 2026-12-23's: CI at 567a4f0 failed with row3 past its 10-minute time-out, and at be69b16
-with the power bench past its 40 minutes; they are now 30 and 80 minutes
-(docs/notes/row3-bench.md). On 2026-12-23's machine, at commit d552c45, CI took 29 min 48 s with
-PYTHON_EXE set (the power bench 23 min 46 s) and 31 min 34 s unset (25 min 11 s). `make signoff`
-starts lobe_charge first, beside the other configurations; before that change, at commit ffd7eb0
-with PYTHON_EXE unset, CI took 34 min 7 s (its power bench 24 min 5 s, started 7.5 min in).
-Earlier runs: 5995512 29 min 2 s and b8799df 28 min 31 s, both with PYTHON_EXE set; f14790d
-failed, a fault build racing another on the kit's PCell library's temporary file
-(docs/notes/pcell-temp-race.md).
+41 min 3 s; the power bench 34 min 14 s, row3 12.6 to 13.1 min a corner), the same verdicts. The
+figures compared (hg_gain, hg_noise, supply_step, power, xtalk_59, xtalk_222, model_thr,
+model_fwhm59) are those of the run at commit 5995512 that the results table names, at the
+table's precision. This machine is slower than 2026-12-23's: CI at 567a4f0 failed with row3 past
+its 10-minute time-out, and at be69b16 with the power bench past its 40 minutes; they are now 30
+and 80 minutes (docs/notes/row3-bench.md). On 2026-12-23's machine, at commit d552c45, CI took
+29 min 48 s with PYTHON_EXE set (the power bench 23 min 46 s) and 31 min 34 s unset (25 min 11
+s). `make signoff` starts lobe_charge first, beside the other configurations; before that
+change, at commit ffd7eb0 with PYTHON_EXE unset, CI took 34 min 7 s (its power bench 24 min 5 s,
+started 7.5 min in). Earlier runs: 5995512 29 min 2 s and b8799df 28 min 31 s, both with
+PYTHON_EXE set; f14790d failed, a fault build racing another on the kit's PCell library's
+temporary file (docs/notes/pcell-temp-race.md).
 `make sim` builds only the two-sequencer co-simulation and the drawn blocks' GDS (about 70 s at
 tt in the work tree; not yet timed on a fresh clone).

@@ -426,7 +426,7 @@ layout pictures are layout/lc_core.py's (`make layout`) and flow/picture.py's (l
   (docs/notes/thresholds-in-electrons.md).
 - The schematic with the drawn metal runs its devices with the kit's pre-layout parasitics,
   the extracted netlists without (signoff/pending, est-pre-layout).
-- The power bench runs 22 to 25 minutes at tt in CI on 2026-12-23's machine and about 40 on
+- The power bench runs 22 to 25 minutes at tt in CI on 2026-12-23's machine and 34 to 40 on
   2026-12-24's, with the routed sequencer and the channel drawn, over the 2-minute aim for one
   bench at one corner (signoff/pending, power-bench-time).
 - Signoff extracts once, at nominal: the extracted metal does not follow the capacitance corner
