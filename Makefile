@@ -184,7 +184,7 @@ sim: python-check build/lc_seq_cosim2.vvp
 
 # The tests: measurement code (pytest), the sequencer's Icarus benches, then signoff on each
 # configuration in signoff/. Fails on any failure; SIGNOFF OPEN (all failures pending) passes.
-check: pytest rtl-test signoff metal-check antenna
+check: pytest rtl-test signoff metal-check antenna vias
 
 pytest:
 	python3 -m pytest -q tests
@@ -230,6 +230,13 @@ build/lef/lc_front.lef: build/gds/lc_front.gds
 antenna: python-check $(GDS)
 	@for c in $(DRAWN); do \
 	  PYTHON_EXE=$(PYTHON_EXE) python3 -m lobe_charge.antenna build/gds/$$c.gds $$c build/antenna/$$c || exit 1; done
+
+# Cuts inside their metals, which the kit's DRC deck does not check for a via that stands partly
+# out of its metal (lobe_charge/vias.py): every cut of each drawn cell inside the metal below and
+# the metal above it, failing on any piece outside or on a GDS that cannot be read.
+.PHONY: vias
+vias: $(GDS)
+	@for c in $(DRAWN); do python3 -m lobe_charge.vias build/gds/$$c.gds $$c || exit 1; done
 
 # The crossings (outside CI): each block's shortest bench at the corners that the locked ones do
 # not pair (crossings/crossings.toml); docs/crossings.md records the results with this run.

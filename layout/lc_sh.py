@@ -183,7 +183,11 @@ ring = [(R0[0], R0[1], TM[0] - RING_S, R0[3]), (TM[2] + RING_S, R0[1], R0[2], R0
         (X_H + 820 + RING_S, R0[1], TM[2] + RING_S, TM[1] - RING_S)]                 # each side of the tab
 for x0, y0, x1, y1 in ring:
     rect(unit, "TopMetal1", x0, y0, x1, y1)
-    # vias 0.63 um from the piece's ends (TV1.d 0.42 enclosure), 0.84 to 1.5 um apart, 5 nm grid
+    # vias 0.63 um from the piece's ends (TV1.d 0.42 enclosure), 0.84 to 1.5 um apart, 5 nm grid.
+    # A piece under 1.26 um across (the one left of the tab, 0.29 um, which only widens the left
+    # strip's foot) gets none: a via there stands out of TopMetal1.
+    if min(x1 - x0, y1 - y0) < 420 + 2 * 420:
+        continue
     horiz = x1 - x0 > y1 - y0
     a, b = (x0, x1) if horiz else (y0, y1)
     span = b - a - 1260

@@ -114,11 +114,14 @@ them, for which `make antenna` stands in). Every part of the specification is bu
     make check   # the tests: pytest, the sequencer's Icarus benches, then signoff run on
                  # each configuration in signoff/ (the blocks' layouts first), then
                  # make metal-check (each block's _est metal against its extraction),
-                 # then make antenna (the kit's antenna deck on each drawn cell)
+                 # then make antenna (the kit's antenna deck on each drawn cell),
+                 # then make vias (every cut of each drawn cell inside its metals)
     make layout  # build/gds/CELL.gds for every drawn block and lc_front (never committed),
                  # docs/img/CELL_layout.png, and build/lef/lc_front.lef
     make pixel   # lc_front with the routed sequencer: build/gds/pixel.gds, docs/img/pixel.png
     make antenna # the kit's KLayout antenna deck on each drawn cell (in make check)
+    make vias    # every cut of each drawn cell inside the metal below and above it, which
+                 # the kit's deck does not check for a via partly out of its metal (in make check)
     make front-est   # spice/lc_front_est.spice's metal from the extraction (lobe_charge/routes.py)
     make logic-tb    # the sequencer's self-checking bench around the channel model (Icarus)
     make flow-check  # lc_seq through the stock OpenROAD flow into build/flow/, then its figures

@@ -42,8 +42,8 @@ fast_hot (ff, 60 C, 3.63 V / 1.32 V, cap and res bcs).
 | modes | 00 event (gain per event), 01 fixed high gain, 10 fixed low gain |
 | power-up | hold rst_n low for at least 2 us after VDDA is up: the 1 uA reference charges the CSA load's held bias (about 0.6 pF) in about 0.6 us; with 0.5 us the CSA railed at slow_cold (benches/window.sp's header). Bring VDDL up no later than VDDA. With VDDL later, node x rises with VDDA and RESET does not clear it, so the first event after power-up lands low, outside its 3 % acceptance |
 | MIM area | 875 um2 of working MIM a channel: holds 3 x 66, OUT 256, bias 180 (of which 144 hold the CSA load's sampled bias), x 144, SFO 64, comparator 34; and 108 um2 of dummy units round the comparator's array (983 um2 drawn) |
-| drawn blocks | lc_core 119.5 x 40.5 um (4833 um2, signoff's LVS area), lc_cmp 63.6 x 44.3 (2820), lc_sh 42.9 x 19.5 (837), lc_ls 8.3 x 12.1 (101; nine in a channel: 906), lc_bias 33.6 x 17.3 (581): 9976 um2 of blocks; each DRC and LVS clean with its own row (signoff/CELL.toml) |
-| channel | lc_front 142.68 x 90.50 um (12,913 um2), DRC, LVS and LEF clean with its own row (signoff/lc_front.toml); its LEF build/lef/lc_front.lef (CLASS BLOCK, pins on their nets' metal at the edge, obstructions over the rest); the nine controls and COUT on the south edge, VSS, VTHR/L/H and IREF on the west, VDDA, VDDL, HRL, HRH and HS on the east |
+| drawn blocks | lc_core 119.5 x 40.5 um (4833 um2, signoff's LVS area), lc_cmp 63.6 x 44.3 (2820), lc_sh 42.9 x 19.5 (837), lc_ls 8.3 x 12.1 (101; nine in a channel: 906), lc_bias 33.6 x 17.3 (581): 9976 um2 of blocks; each DRC and LVS clean with its own row (signoff/CELL.toml), every cut inside its metals (`make vias`) |
+| channel | lc_front 142.68 x 90.50 um (12,913 um2), DRC, LVS and LEF clean with its own row (signoff/lc_front.toml), every cut inside its metals (`make vias`); its LEF build/lef/lc_front.lef (CLASS BLOCK, pins on their nets' metal at the edge, obstructions over the rest); the nine controls and COUT on the south edge, VSS, VTHR/L/H and IREF on the west, VDDA, VDDL, HRL, HRH and HS on the east |
 | sensor pad | DET: TopMetal2 only, 5 x 5 um (a fine-pitch bump site), no TopMetal1 under it, over a Metal5 VDDA shield 8 um past its edge, with a TopMetal2 VDDA ring 7.5 um round it; with DET's route, 3.01 fF to VDDA and 37 aF to VSS extracted (budgets 2.2 fF and 16 aF: not met, signoff/pending); 10 x 15 um kept free beside DET for a calibration capacitor and its test line |
 | pixel | lc_front with the sequencer's routed strip under it (142.68 x 38.64 um, 10 rows): 142.68 x 129.14 um, 18,426 um2, square pitch 142.68 um (budget 130 um, not met: signoff/pending pixel-pitch); docs/img/pixel.png (`make pixel`) |
 

@@ -83,3 +83,4 @@ metal), 2026-12-23; the CI run of the same commit is in the README.
 | Q4 | the crosstalk row could not be measured: an idle neighbour in event mode never samples | benches/row3.sp: three extracted channels in a row with their own sequencers, shared supplies through 10 ohm, thresholds and bias reference; the middle one in event mode hit with 5.9 and 22.2 keV, the neighbours in fixed high gain on the same clock, their SS after the hit's; each neighbour's CDS with the hit less the same frame without it; the pad-to-pad coupling estimated from the pad's geometry (docs/extraction.md) | xtalk_59 0.054 to 0.092 e- and xtalk_222 0.158 to 0.173 e- (at most 3.2 and 12), no neighbour flag, at every corner (CI); pad to pad at most 16.6 aF at 145 um by Magic's law, 0.21 aF over the shields |
 | Q5 | the proposed lc_cmp row fails by the fixed offset | lc_cmp's row as its law from two plate steps, driven by the real follower: slope within 5 % of Cth/Cc, offset within a budget from G1's bounds (signoff/lc_cmp.toml) | slope +0.05 to +0.07 %, offset 3.9 to 5.9 mV against -6 to 10 mV (CI, extracted); SIGNOFF PASS with its LVS fault caught |
 | D1 | datasheet: charge's sign backwards; no supply order at power-up | docs/datasheet.md: electrons collected on DET; VDDL up no later than VDDA, else node x rises with VDDA and RESET leaves it | stated; no circuit change |
+| D2 | lc_sh's TopVia1 under the piece left of each tab stood 60 nm out of TopMetal1 (TV1.d), three in lc_sh and the same three in lc_front; signoff's DRC passed them | layout/lc_sh.py: a ring piece under 1.26 um across gets no via; `make vias` (lobe_charge/vias.py, in make check) fails on any cut of a drawn cell outside the metal below or above it (tests/test_vias.py) | make vias: no cut outside its metals in lc_bias, lc_cmp, lc_core, lc_front, lc_ls, lc_sh, and, run by hand, none in the pixel (work tree, 2026-12-25); CI in the README |

@@ -36,6 +36,12 @@ vias). Fix: vias 0.63 um from a piece's ends on a 10 nm grid, 0.84 to 1.5 um apa
 made exactly three strip widths plus the plate so that two cells' side strips fall on each
 other with the same vias; the pieces below and above a plate stop at the side strips.
 
+**DRC, a via out of TopMetal1.** The ring's piece left of each tab is 0.29 um across and only
+widens the left strip's foot; its one TopVia1, centred on it, stood 60 nm out of TopMetal1
+(TV1.d), which the kit's KLayout deck and so signoff's DRC do not report. Fix: a piece under
+1.26 um across gets no via; `make vias` (lobe_charge/vias.py) checks every cut of each drawn cell
+inside its metals.
+
 **Bench: figures at 7 digits.** The first bench took HS - HRH from two `.meas` results of about
 1.9 V each; a `.meas` result keeps 7 digits, so differences came out as 0 or in steps of 1 uV.
 Fix: the differences are vectors (`let`) and measured as such.
