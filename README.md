@@ -64,7 +64,7 @@ has the attempts and what the column could take over).
 ## Results
 
 Worst of the corners tt, slow_cold and fast_hot unless a corner is named. **Extracted**:
-`signoff run signoff/lobe_charge.toml` in CI on a clean clone (2026-12-23, commit 5995512),
+`signoff run signoff/lobe_charge.toml` in CI on a clean clone (2026-12-25, commit 3000a7a),
 the whole channel simulated from its drawn layout: lc_front extracted flat (the five blocks, the
 routes between them, the mesh and the sensor's pad); the decks of one block run that block's
 own extraction. The full table, the model column, the curves and what is still open are in
@@ -87,8 +87,8 @@ docs/datasheet.md.
 | event threshold spread, 20 mismatch samples (e- sigma) | 1.47 | goal 30 | cmp_thr |
 | 1 ms event window: false flags / late event error / drift | 0 / 0.70 % / +10.8 e- (tt) and -4.0 e- (fast_hot) | 0 / 3 % / +-30 e- | window |
 | power, one event cycle at tt (uW) | 78.0 (the sequencer as its routed strip, kit cells at transistor level) | <= 120 | power |
-| charge coupled by the channel's lines into DET / through x, in the CDS (e-) | 0.037 / 0.023 | <= 2 / <= 2 (own) | coupling |
-| crosstalk into a neighbour in a row of three, 5.9 / 22.2 keV hit (e-); neighbour flags | 0.092 / 0.173 (fast_hot, tt); 0 | <= 3.2 / <= 12; 0 (own) | row3 |
+| charge coupled by the channel's lines into DET / through x, in the CDS (e-) | 0.037 / 0.019 | <= 2 / <= 2 (own) | coupling |
+| crosstalk into a neighbour in a row of three, 5.9 / 22.2 keV hit (e-); neighbour flags | 0.096 / 0.180 (fast_hot, tt); 0 | <= 3.2 / <= 12; 0 (own) | row3 |
 | model against the transistors: gains / thresholds (%) | 0.99 / 3.39 (tt; 2.41 slow_cold, 1.77 fast_hot): thresholds over the own 3 %, in signoff/pending | <= 3 / <= 3 (own) | model |
 | model: 5.9 keV FWHM in high gain, 2,000 events at tt (eV) | 130.0 | <= 145 (own) | model |
 | sequencer routed by the stock OpenROAD flow as a strip under lc_front: violations / worst setup, hold slack slow and fast (ns) | 0 / 4.66, 0.37 and 4.87, 0.13 | 0 / >= 0 | flow |
@@ -102,9 +102,10 @@ Listed in signoff/pending: the model's thresholds against the transistors' on th
 channel (3.39 % at tt, over the own 3 %), the sensor pad's capacitance (3.01 fF to VDDA against
 2.2, and 37 aF to VSS against 16, the latter a 'tool:' item of Magic's extraction), the pixel's
 pitch (142.68 um against 130), the schematic runs outside CI (crossings, estimates) that name x
-and a as the hierarchy does, the power bench's run time (22 to 25 minutes at tt on 2026-12-23's
-machine, 34 to 40 on 2026-12-24's), the _est schematics' pre-layout device parasitics, and 'tool:' items of signoff (the antenna rules among
-them, for which `make antenna` stands in). Every part of the specification is built.
+and a as the hierarchy does, the power bench's run time (19 minutes at tt on 2026-12-25's machine,
+22 to 25 on 2026-12-23's, 34 to 40 on 2026-12-24's), the _est schematics' pre-layout device
+parasitics, and 'tool:' items of signoff (the antenna rules among them, for which `make antenna`
+stands in). Every part of the specification is built.
 
 ## Commands
 
@@ -140,23 +141,23 @@ CI (.ci/run) installs what it uses, builds the co-simulation and the synthesised
 source, runs `make check` and prints signoff/pending; the time it took is printed at its end and
 recorded below.
 
-CI time: 51 min 13 s (make check 46 min 51 s of it; the power bench 39 min 45 s, row3 15.5 to
-15.9 min a corner) on a clean clone beside the shared folder with an empty HOME and PYTHON_EXE
-unset (CI took the EDA install's python), on 2026-12-24's machine (8 cores of a 2.0 GHz Xeon),
-commit 395c573: over the 30-minute aim (signoff/pending power-bench-time). SIGNOFF PASS on
-lc_bias, lc_cmp, lc_core, lc_fringe, lc_front, lc_ls and lc_sh; SIGNOFF OPEN on lobe_charge,
-whose one failing row, model_thr, stands in signoff/pending. With PYTHON_EXE set to the same
-python, at commit a0414d1 (README and docs only after 395c573): green, 45 min 33 s (make check
-41 min 3 s; the power bench 34 min 14 s, row3 12.6 to 13.1 min a corner), the same verdicts. The
-figures compared (hg_gain, hg_noise, supply_step, power, xtalk_59, xtalk_222, model_thr,
-model_fwhm59) are those of the run at commit 5995512 that the results table names, at the
-table's precision. This machine is slower than 2026-12-23's: CI at 567a4f0 failed with row3 past
-its 10-minute time-out, and at be69b16 with the power bench past its 40 minutes; they are now 30
-and 80 minutes (docs/notes/row3-bench.md). On 2026-12-23's machine, at commit d552c45, CI took
+CI time: 23 min 45 s (make check 21 min 51 s of it; the power bench 18.8 min, row3 5.6 to 5.9
+min a corner) on a clean clone beside the shared folder with an empty HOME and PYTHON_EXE unset
+(CI took the EDA install's python), on 2026-12-25's machine (8 cores, AMD EPYC), commit 3000a7a:
+within the 30-minute aim. SIGNOFF PASS on lc_bias, lc_cmp, lc_core, lc_fringe, lc_front, lc_ls
+and lc_sh; SIGNOFF OPEN on lobe_charge, whose one failing row, model_thr, stands in
+signoff/pending; make metal-check, make antenna and make vias clean. The results table and the
+datasheet give this run's figures.
+
+Earlier runs. On 2026-12-24's machine (8 cores of a 2.0 GHz Xeon): 395c573 with PYTHON_EXE
+unset 51 min 13 s (the power bench 39 min 45 s, row3 15.5 to 15.9 min a corner) and a0414d1
+with it set 45 min 33 s (34 min 14 s; 12.6 to 13.1 min), both green; there CI at 567a4f0 failed
+with row3 past its 10-minute time-out, and at be69b16 with the power bench past its 40 minutes;
+they are now 30 and 80 minutes (docs/notes/row3-bench.md). On 2026-12-23's machine: d552c45
 29 min 48 s with PYTHON_EXE set (the power bench 23 min 46 s) and 31 min 34 s unset (25 min 11
 s). `make signoff` starts lobe_charge first, beside the other configurations; before that
 change, at commit ffd7eb0 with PYTHON_EXE unset, CI took 34 min 7 s (its power bench 24 min 5 s,
-started 7.5 min in). Earlier runs: 5995512 29 min 2 s and b8799df 28 min 31 s, both with
+started 7.5 min in). Before that: 5995512 29 min 2 s and b8799df 28 min 31 s, both with
 PYTHON_EXE set; f14790d failed, a fault build racing another on the kit's PCell library's
 temporary file (docs/notes/pcell-temp-race.md).
 `make sim` builds only the two-sequencer co-simulation and the drawn blocks' GDS (about 70 s at

@@ -83,10 +83,9 @@ Dead time and pile-up:
 
 ## Performance
 
-CI at commit 5995512 on a clean clone, the whole channel extracted from its layout (lc_front
+CI at commit 3000a7a on a clean clone, the whole channel extracted from its layout (lc_front
 flat with its five blocks, its routes, mesh and pad); the decks of one block run that block's
-extraction, and the rows marked (1) the schematic with the drawn metal. The run at b8799df gave
-the same figures.
+extraction, and the rows marked (1) the schematic with the drawn metal.
 
 | figure | tt | slow_cold | fast_hot | limit | bench |
 |---|---|---|---|---|---|
@@ -94,7 +93,7 @@ the same figures.
 | low-gain conversion gain, 2000 e- (uV/e-) | 53.4 | 53.2 | 53.5 | | accept |
 | low-gain INL, 0 to 40 keV (% FS) | 0.45 | 0.24 | 0.47 | <= 2 | lg_lin |
 | high-gain noise, CDS at 1 ms (e- rms) | 7.75 | 6.77 | 9.21 | <= 20 (goal 10) | noise |
-| supply step +-10 mV, worst (e-) | 10.51 | 10.54 | 10.63 | <= 20 (own bar 12) | supply_step |
+| supply step +-10 mV, worst (e-) | 10.50 | 10.54 | 10.63 | <= 20 (own bar 12) | supply_step |
 | CSA open-loop gain at V_LG0 (dB) (1) | 73.6 | 72.8 | 74.0 | >= 66 (budget) | loop |
 | CSA phase margin, low gain (deg) (1) | 111.7 | 109.8 | 111.8 | >= 55 | loop |
 | CSA phase margin, under reset (deg) (1) | 75.6 | 72.2 | 77.7 | >= 45 | loop |
@@ -111,20 +110,20 @@ the same figures.
 | the high gain's range over the high threshold | 2.26 | 1.83 | 2.53 | >= 1.1 (own) | cmp_thr |
 | event threshold spread, 20 samples at tt (e-, sigma) | 1.47 | | | goal 30 | cmp_thr |
 | 1 ms window: false flags, late 5.9 keV misses | 0 | 0 | 0 | 0 | window |
-| 1 ms window: late 5.9 keV error (%) | 0.61 | 0.70 | 0.39 | <= 3 | window |
+| 1 ms window: late 5.9 keV error (%) | 0.60 | 0.70 | 0.39 | <= 3 | window |
 | 1 ms window: drift of the output (e-) | +10.8 | +8.8 | -4.0 | +-30 | window |
 | V_LG0 / V_HG0 at OUT (V) | 0.907 / 0.930 | 0.766 / 0.786 | 1.041 / 1.069 | V_LG0 >= 0.65 | hg_gain |
 | V_HG0 - V_LG0 (mV) | 23.1 | 19.9 | 27.8 | <= 100 | hg_gain |
 | power, one event cycle (uW) | 78.0 (2) | | | <= 120 | power |
-| charge coupled by the channel's lines into DET, in the CDS (e-) | 0 | 0 | 0.037 | <= 2 (own) | coupling |
-| the same through x and C2 (e-) | 0.019 | 0.023 | 0.004 | <= 2 (own) | coupling |
-| crosstalk into a neighbour, 5.9 keV hit (e-) | 0.077 | 0.054 | 0.092 | <= 3.2 (own) | row3 |
-| crosstalk into a neighbour, 22.2 keV hit (e-) | 0.173 | 0.158 | 0.169 | <= 12 (own) | row3 |
+| charge coupled by the channel's lines into DET, in the CDS (e-) | 0.004 | 0.019 | 0.037 | <= 2 (own) | coupling |
+| the same through x and C2 (e-) | 0.019 | 0.019 | 0.019 | <= 2 (own) | coupling |
+| crosstalk into a neighbour, 5.9 keV hit (e-) | 0.084 | 0.054 | 0.096 | <= 3.2 (own) | row3 |
+| crosstalk into a neighbour, 22.2 keV hit (e-) | 0.180 | 0.162 | 0.172 | <= 12 (own) | row3 |
 | false flags in the neighbours | 0 | 0 | 0 | 0 (own) | row3 |
 | lc_front alone with its bench: high gain at SFO (uV/e-) | 257.1 | 257.1 | 257.8 | >= 150 | front (signoff/lc_front.toml) |
 | lc_core alone, high gain at SFO (uV/e-) | 261.0 | 261.0 | 261.4 | >= 150 | core (signoff/lc_core.toml) |
 | lc_cmp alone: law slope against Cth/Cc (%) / offset at SFO (mV) | +0.06 / 5.89 | +0.05 / 3.89 | +0.07 / 4.67 | +-5 / -6 to 10 | law (signoff/lc_cmp.toml) |
-| lc_sh alone: HS - HRH for one level on SFO (mV) | 0.0001 | 0.0001 | -0.0008 | +-0.5 | match (signoff/lc_sh.toml) |
+| lc_sh alone: HS - HRH for one level on SFO (mV) | 0.0001 | 0.0002 | -0.0008 | +-0.5 | match (signoff/lc_sh.toml) |
 | lc_ls alone: delay (ns) / OUTB ahead of OUT on a falling IN (ns) | 0.99 / 0.66 | 1.23 / 0.69 | 0.84 / 0.61 | <= 10 / 0.2 to 2 | delay (signoff/lc_ls.toml) |
 | lc_bias alone: worst delivered current's error (%) | 4.8 | 3.5 | 5.5 | <= 10 | currents (signoff/lc_bias.toml) |
 
@@ -136,7 +135,7 @@ routed strip's kit cells at transistor level, each net's extracted capacitance w
 (build/lc_seq_route.spice) (tt only, as the row asks; gear integration; the solver's step
 collapse at clock edges and its cure are in docs/notes/power-bench.md).
 
-Crossed (signoff/lc_fringe.toml, CI at commit 5995512, schematic with the drawn metal): V_LG0
+Crossed (signoff/lc_fringe.toml, CI at commit 3000a7a, schematic with the drawn metal): V_LG0
 0.701 V (slow_cold_cbcs), 1.042 V (fast_hot_cwcs), 0.738 V (ff_hot_lov), 0.725 V
 (ss_hot_lov_cbcs); A0 71.7 to 74.9 dB; misses 0; event errors under 0.14 %; INL under 0.55 % FS;
 event threshold 215.7 to 261.7 e-, high threshold 2348 to 2856 e-, the high gain's range 2.00 to
@@ -225,13 +224,13 @@ shifters, SFO ramped at cmp_thr's rates (thresholds, delay), and a .noise
 run of lc_bias and lc_core with the CDS weighting of lobe_charge/cds.py (the split). It then
 runs the model in Icarus on 600 e- fixed-high-gain and 2000 e- fixed-low-gain frames and
 compares the gains with the channel's own transistor runs of the same charges, and its own
-thresholds with cmp_thr run on the same netlist. CI at commit 5995512, every block and lc_front
+thresholds with cmp_thr run on the same netlist. CI at commit 3000a7a, every block and lc_front
 extracted (the figures of the transistors from the drawn channel):
 
 | figure | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|
-| model high gain / transistors (uV/e-) | 262.67 / 261.10 | 262.56 / 259.99 | 263.68 / 261.73 | model / chan_hg.sp |
-| model low gain / transistors (uV/e-) | 53.278 / 53.369 | 53.288 / 53.176 | 53.482 / 53.489 | model / chan_lg.sp |
+| model high gain / transistors (uV/e-) | 262.67 / 261.10 | 262.56 / 259.98 | 263.68 / 261.73 | model / chan_hg.sp |
+| model low gain / transistors (uV/e-) | 53.278 / 53.369 | 53.288 / 53.177 | 53.482 / 53.489 | model / chan_lg.sp |
 | model_gain: worst disagreement (%) (limit 3) | 0.60 | 0.99 | 0.74 | model bench |
 | C1 / C2 from the core's steps (fF) | 0.607 / 2.400 | 0.607 / 2.399 | 0.607 / 2.399 | core_m.sp (extracted values 0.604 / 2.402) |
 | A0 (dB) | 73.2 | 72.0 | 74.4 | core_m.sp, dOUT / dIN |
@@ -356,7 +355,7 @@ gain and the event threshold from the lowest (docs/notes/thresholds-in-electrons
 | the high gain's range over the high threshold | 1.83 to 2.53 | 2.00 to 2.55 | >= 1.1 |
 
 Mismatch: event threshold sigma 1.47 e- at tt (CI, 20 samples); 9.2 to 10.7 e- per 10 mV of VDDA
-(supply_evt). Figures of CI at commit 5995512, the channel extracted from its layout.
+(supply_evt). Figures of CI at commit 3000a7a, the channel extracted from its layout.
 
 cmp_thr reads each threshold as the charge of a slow ramp at COUT's rise (50 e-/us through the
 event threshold, 200 e-/us through the high one), and OUT lags a ramp by its rate times the
@@ -426,8 +425,8 @@ layout pictures are layout/lc_core.py's (`make layout`) and flow/picture.py's (l
   (docs/notes/thresholds-in-electrons.md).
 - The schematic with the drawn metal runs its devices with the kit's pre-layout parasitics,
   the extracted netlists without (signoff/pending, est-pre-layout).
-- The power bench runs 22 to 25 minutes at tt in CI on 2026-12-23's machine and 34 to 40 on
-  2026-12-24's, with the routed sequencer and the channel drawn, over the 2-minute aim for one
+- The power bench runs 19 minutes at tt in CI on 2026-12-25's machine, 22 to 25 on
+  2026-12-23's and 34 to 40 on 2026-12-24's, with the routed sequencer and the channel drawn, over the 2-minute aim for one
   bench at one corner (signoff/pending, power-bench-time).
 - Signoff extracts once, at nominal: the extracted metal does not follow the capacitance corner
   (signoff/pending, extraction-nominal; the schematic with the drawn metal stands in).

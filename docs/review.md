@@ -75,12 +75,12 @@ metal), 2026-12-23; the CI run of the same commit is in the README.
 | G5 | CI rested on whichever python3 came first | .ci/run picks a python that imports klayout (the EDA install's, then PATH's), installs gdstk there, checks both and exports PYTHON_EXE; stops with a message naming what is missing | CI green with PYTHON_EXE unset and set (README) |
 | G6 | the layout fault's patch applied only by fuzz | patches regenerated against the present files; tests/test_faults.py applies each under tests/faults/ to a copy with patch -F0 and fails on fuzz or offset | every patch applies with no fuzz (pytest) |
 | G7 | pending's stderr-figures row said "not reproduced" | reproduced with a two-line command bench in a throw-away project; the row says how | signoff/pending, stderr-figures |
-| G8 | only lc_core drawn; couplings into DET and x unknown; no pixel | every block drawn, then the channel lc_front (layout/lc_front.py) around them: the routes in channels, the VDDA and VSS mesh, the sensor's pad, DET and x kept from every line that switches; extracted flat into every channel bench; the coupling table (docs/extraction.md, docs/coupling_table.py) and the coupling bench (benches/coupling/run.py: accept's frames with the suspect lines' capacitors to DET or x moved to VSS); the pixel with the sequencer as a strip (layout/pixel.py) | no switching line has a capacitor to DET or x in the extraction; coupling_det 0 to 0.037 e- and coupling_x 0.004 to 0.023 e- (at most 2 each, tt, slow_cold and fast_hot, CI); lc_front SIGNOFF PASS (DRC, LVS, LEF, front_hg_gain 257.1 to 257.8 uV/e-); pixel 142.68 x 129.14 um, pitch 142.68 um against 130 (pending pixel-pitch) |
+| G8 | only lc_core drawn; couplings into DET and x unknown; no pixel | every block drawn, then the channel lc_front (layout/lc_front.py) around them: the routes in channels, the VDDA and VSS mesh, the sensor's pad, DET and x kept from every line that switches; extracted flat into every channel bench; the coupling table (docs/extraction.md, docs/coupling_table.py) and the coupling bench (benches/coupling/run.py: accept's frames with the suspect lines' capacitors to DET or x moved to VSS); the pixel with the sequencer as a strip (layout/pixel.py) | no switching line has a capacitor to DET or x in the extraction; coupling_det 0.004 to 0.037 e- and coupling_x 0.019 e- (at most 2 each, tt, slow_cold and fast_hot, CI at 3000a7a); lc_front SIGNOFF PASS (DRC, LVS, LEF, front_hg_gain 257.1 to 257.8 uV/e-); pixel 142.68 x 129.14 um, pitch 142.68 um against 130 (pending pixel-pitch) |
 | G9 | `make sim` placed and routed the sequencer and printed flags as volts | `make sim` builds the co-simulation and the drawn blocks only, checks PYTHON_EXE for klayout and gdstk and names the install command, and prints each event as flagged or not, its gain, its CDS and its error | `make sim` prints each event as described (work tree, tt, about 70 s); not yet timed on a fresh clone; .ci/run now prints the time of `make check` on its clean clone |
 | Q1 | the sensor pad had no budget | its estimate on DET until the channel was drawn; now drawn: TopMetal2 only, 5 x 5 um, no TopMetal1 under it, over a Metal5 VDDA shield 8 um past its edge, a TopMetal2 VDDA ring 7.5 um round it and a TopMetal1 one round DET's via stack (Magic gives a TopMetal edge its substrate fringe whatever shield lies under it: the first 8 um pad put 0.7 fF on VSS and the supply step read 59 e-) | extracted: 3.01 fF to VDDA and 37 aF to VSS (budgets 2.2 fF and 16 aF: pending pad-det-vdda, and pad-det-vss as 'tool:'); with it noise 7.75 / 6.77 / 9.21 e- at tt / slow_cold / fast_hot (goal 10) and supply step 10.5 to 10.6 e- (own bar 12) |
 | Q2 | lc_front as the one listed leaf would fail met rows | lc_front gets its layout key in signoff/lobe_charge.toml beside the five blocks, each keeping its own; decks that include lc_front run it flat, the decks of one block that block's extraction; the model bench's cell list names lc_front too (it reads lc_core's C1 and C2 and lc_front's pad and DET route from SIGNOFF_NETLIST) | the model bench at tt reads its blocks: model_gain 0.60 %, model_fwhm59 130.0 eV, model_thr 3.39 % over its 3 % (pending lobe_charge:spec:model_thr, attempt 1 recorded); CI: model_gain 0.60 to 0.99 %, model_thr 3.39 / 2.41 / 1.77 % at tt / slow_cold / fast_hot, model_fwhm59 130.0 eV |
 | Q3 | the schematic runs lose the drawn metal | each drawn block: spice/BLOCK.spice devices only (with BLOCK_parts.spice), spice/BLOCK_est.spice with its metal at the extracted values, `make metal-check` for every block with an _est file; lc_front, lc_fringe and the crossings use the _est files | metal-check: lc_core 26 of 26, lc_cmp 85 of 85, lc_sh 38 of 38, lc_ls 19 of 19, lc_bias 21 of 21, lc_front 168 of 168 (its own metal: the flat extraction less the blocks', lobe_charge/routes.py) within 2 % (CI) |
-| Q4 | the crosstalk row could not be measured: an idle neighbour in event mode never samples | benches/row3.sp: three extracted channels in a row with their own sequencers, shared supplies through 10 ohm, thresholds and bias reference; the middle one in event mode hit with 5.9 and 22.2 keV, the neighbours in fixed high gain on the same clock, their SS after the hit's; each neighbour's CDS with the hit less the same frame without it; the pad-to-pad coupling estimated from the pad's geometry (docs/extraction.md) | xtalk_59 0.054 to 0.092 e- and xtalk_222 0.158 to 0.173 e- (at most 3.2 and 12), no neighbour flag, at every corner (CI); pad to pad at most 16.6 aF at 145 um by Magic's law, 0.21 aF over the shields |
+| Q4 | the crosstalk row could not be measured: an idle neighbour in event mode never samples | benches/row3.sp: three extracted channels in a row with their own sequencers, shared supplies through 10 ohm, thresholds and bias reference; the middle one in event mode hit with 5.9 and 22.2 keV, the neighbours in fixed high gain on the same clock, their SS after the hit's; each neighbour's CDS with the hit less the same frame without it; the pad-to-pad coupling estimated from the pad's geometry (docs/extraction.md) | xtalk_59 0.054 to 0.096 e- and xtalk_222 0.162 to 0.180 e- (at most 3.2 and 12), no neighbour flag, at every corner (CI at 3000a7a); pad to pad at most 16.6 aF at 145 um by Magic's law, 0.21 aF over the shields |
 | Q5 | the proposed lc_cmp row fails by the fixed offset | lc_cmp's row as its law from two plate steps, driven by the real follower: slope within 5 % of Cth/Cc, offset within a budget from G1's bounds (signoff/lc_cmp.toml) | slope +0.05 to +0.07 %, offset 3.9 to 5.9 mV against -6 to 10 mV (CI, extracted); SIGNOFF PASS with its LVS fault caught |
 | D1 | datasheet: charge's sign backwards; no supply order at power-up | docs/datasheet.md: electrons collected on DET; VDDL up no later than VDDA, else node x rises with VDDA and RESET leaves it | stated; no circuit change |
 | D2 | lc_sh's TopVia1 under the piece left of each tab stood 60 nm out of TopMetal1 (TV1.d), three in lc_sh and the same three in lc_front; signoff's DRC passed them | layout/lc_sh.py: a ring piece under 1.26 um across gets no via; `make vias` (lobe_charge/vias.py, in make check) fails on any cut of a drawn cell outside the metal below or above it (tests/test_vias.py) | make vias: no cut outside its metals in lc_bias, lc_cmp, lc_core, lc_front, lc_ls, lc_sh, and, run by hand, none in the pixel (work tree, 2026-12-25); CI in the README |
