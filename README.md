@@ -147,7 +147,10 @@ min a corner) on a clean clone beside the shared folder with an empty HOME and P
 within the 30-minute aim. SIGNOFF PASS on lc_bias, lc_cmp, lc_core, lc_fringe, lc_front, lc_ls
 and lc_sh; SIGNOFF OPEN on lobe_charge, whose one failing row, model_thr, stands in
 signoff/pending; make metal-check, make antenna and make vias clean. The results table and the
-datasheet give this run's figures.
+datasheet give this run's figures. With PYTHON_EXE set to the same python, at commit 8d5d5b1
+(README and docs only after 3000a7a): green, 23 min 19 s (make check 21 min 25 s; the power
+bench 18.5 min, row3 5.6 to 5.7 min a corner), the same verdicts and the same figures in every
+row of signoff/lobe_charge.toml.
 
 Earlier runs. On 2026-12-24's machine (8 cores of a 2.0 GHz Xeon): 395c573 with PYTHON_EXE
 unset 51 min 13 s (the power bench 39 min 45 s, row3 15.5 to 15.9 min a corner) and a0414d1
