@@ -33,13 +33,10 @@ finally:
     tempfile.tempdir = None
     shutil.rmtree(_KIT_TMP, ignore_errors=True)
 
-# GDS (layer, datatype) of the kit's drawing layers; a pin shape is datatype 2 of its metal,
-# a port's text datatype 25
-LY = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-      "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-      "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-      "TopVia2": (133, 0), "TopMetal2": (134, 0),
-      "NWell": (31, 0), "ThickGateOx": (44, 0), "pSD": (14, 0), "nSD": (7, 0)}
+# GDS (layer, datatype) of the kit's drawing layers (lobe_charge/layers.py, which the GDS
+# checks read too); a pin shape is datatype 2 of its metal, a port's text datatype 25
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from lobe_charge.layers import LY  # noqa: E402,F401  (kit.LY for the scripts)
 # via (square, nm) between a metal and the one above it: (via layer, side)
 VIA = {"Metal1": ("Via1", 190), "Metal2": ("Via2", 190), "Metal3": ("Via3", 190),
        "Metal4": ("Via4", 190)}

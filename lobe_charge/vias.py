@@ -14,25 +14,15 @@ from pathlib import Path
 
 import gdstk
 
+from lobe_charge.layers import CUTS, LY
 from lobe_charge.readers import InputError
 
-# cut layer (GDS layer, datatype) and the metals that must hold it
-CUTS = {
-    "Cont": ((6, 0), ["Metal1"]),
-    "Via1": ((19, 0), ["Metal1", "Metal2"]),
-    "Via2": ((29, 0), ["Metal2", "Metal3"]),
-    "Via3": ((49, 0), ["Metal3", "Metal4"]),
-    "Via4": ((66, 0), ["Metal4", "Metal5"]),
-    "TopVia1": ((125, 0), ["Metal5", "TopMetal1"]),
-    "TopVia2": ((133, 0), ["TopMetal1", "TopMetal2"]),
-}
-METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
-          "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 MIN_AREA = 1e-6   # um2: a piece smaller than 1 nm x 1 nm is the boolean's rounding
 
 
-def polygons(cell, layer):
-    return cell.get_polygons(layer=layer[0], datatype=layer[1])
+def polygons(cell, name):
+    layer, datatype = LY[name]
+    return cell.get_polygons(layer=layer, datatype=datatype)
 
 
 def outside(cell):
@@ -40,13 +30,13 @@ def outside(cell):
     metal it joins, at its bounding box's centre in um. Raises InputError when the cell has no
     cut at all (nothing would have been checked)."""
     found, n_cuts = [], 0
-    for cut, (layer, metals) in CUTS.items():
-        vias = polygons(cell, layer)
+    for cut, metals in CUTS.items():
+        vias = polygons(cell, cut)
         n_cuts += len(vias)
         if not vias:
             continue
         for metal in metals:
-            out = gdstk.boolean(vias, polygons(cell, METALS[metal]), "not")
+            out = gdstk.boolean(vias, polygons(cell, metal), "not")
             for p in out:
                 if p.area() < MIN_AREA:
                     continue

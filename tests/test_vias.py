@@ -8,6 +8,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from lobe_charge.layers import LY
 from lobe_charge.readers import InputError
 from lobe_charge.vias import check, main, outside
 
@@ -18,8 +19,8 @@ def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
-M1, M2, M5, TM1 = (8, 0), (10, 0), (67, 0), (126, 0)
-V1, TV1 = (19, 0), (125, 0)
+M1, M2, M5, TM1 = LY["Metal1"], LY["Metal2"], LY["Metal5"], LY["TopMetal1"]
+V1, TV1 = LY["Via1"], LY["TopVia1"]
 
 
 def tv1_cell(name, tm1_pieces, m5=(3.0, 4.0, 8.0, 9.0)):
