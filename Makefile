@@ -206,15 +206,15 @@ tables:
 	python3 sizing/gmid.py
 
 # The drawn blocks: layout/CELL.py places the kit's PCells (made through klayout's Python module,
-# which $(PYTHON_EXE) has; layout/kit.py holds the layers and the PCell call) with gdstk and writes
+# which $(PYTHON_EXE) has; layout/kit.py holds the PCell call, lobe_charge/layers.py the layers) with gdstk and writes
 # build/gds/CELL.gds (never committed) and its picture docs/img/CELL_layout.png (committed, made
 # by `make layout`). signoff/CELL.toml checks each GDS.
 .PHONY: layout
 layout: $(GDS) $(DRAWN:%=docs/img/%_layout.png)
-build/gds/%.gds: layout/%.py layout/kit.py
+build/gds/%.gds: layout/%.py layout/kit.py lobe_charge/layers.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py $@
-docs/img/%_layout.png: layout/%.py layout/kit.py
+docs/img/%_layout.png: layout/%.py layout/kit.py lobe_charge/layers.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py build/gds/$*.gds $@
 # lc_front places the five blocks' GDS as cells and writes its LEF beside its GDS

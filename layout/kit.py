@@ -1,4 +1,5 @@
-"""The kit's layers and the PCell call, shared by the layout scripts (one script a block).
+"""The kit's PCell call and drawing helpers, shared by the layout scripts (one script a block);
+the layers come from lobe_charge/layers.py (kit.LY).
 
     import kit                        # from a script in layout/
     lib, top = kit.new("lc_sh")       # a gdstk library and its top cell

@@ -133,7 +133,7 @@ CLUSTER = ["mazd", "maz", "mamp"]
 MUX = [["tvdda2", "mtrp", "mtlp", "mthp"], ["mtrn", "mtln", "mthn", "tvss3"]]
 
 # ---------------------------------------------------------------------------------------------
-# Spacings the script keeps, in nm (layers: layout/kit.py)
+# Spacings the script keeps, in nm (layers: lobe_charge/layers.py)
 # ---------------------------------------------------------------------------------------------
 DEV_GAP = 600         # between device boxes in a region
 LV_GAP = 1200         # around a thin-oxide device (TGO.b)

@@ -119,7 +119,7 @@ ROW = [["tvss", "mdgn", "mload", "tvss2", "mcasn", "tvss3", "mgswd", "mgsw"],
 CLUSTER = ["mgswd", "mgsw", "mrst", "mamp"]
 
 # ---------------------------------------------------------------------------------------------
-# Spacings the script keeps, in nm (layers: layout/kit.py)
+# Spacings the script keeps, in nm (layers: lobe_charge/layers.py)
 # ---------------------------------------------------------------------------------------------
 DEV_GAP = 600         # between device boxes in a region
 GAPS = [1600, 7000]   # p-substrate to VDDA well; VDDA well to SFO well (PWell 1.8 um, the links)

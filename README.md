@@ -20,9 +20,9 @@ Blocks: spice/lc_csa, lc_fb, lc_sf (together lc_core), lc_sh, lc_cmp, lc_ls, lc_
 channel lc_front (spice/lc_front.spice for LVS, spice/lc_front_est.spice with its drawn metal for
 the benches); the sequencer rtl/lc_seq.sv and its place and route by the kit's
 stock OpenROAD flow (flow/); the channel's real-number model model/lc_channel.sv; one layout
-script a block in layout/ (with layout/kit.py, the kit's layers and the PCell call); benches in
-benches/ (a block's own in benches/cmp/, sh/, ls/, bias/, the model's in benches/model/), the
-sequencer's in tests/rtl/; measurement code in lobe_charge/.
+script a block in layout/ (with layout/kit.py, the PCell call, and lobe_charge/layers.py, the
+kit's layers); benches in benches/ (a block's own in benches/cmp/, sh/, ls/, bias/, the model's
+in benches/model/), the sequencer's in tests/rtl/; measurement code in lobe_charge/.
 
 ## Layout
 
