@@ -150,7 +150,9 @@ signoff/pending; make metal-check, make antenna and make vias clean. The results
 datasheet give this run's figures. With PYTHON_EXE set to the same python, at commit 8d5d5b1
 (README and docs only after 3000a7a): green, 23 min 19 s (make check 21 min 25 s; the power
 bench 18.5 min, row3 5.6 to 5.7 min a corner), the same verdicts and the same figures in every
-row of signoff/lobe_charge.toml.
+row of signoff/lobe_charge.toml. At commit fa9f164 (the layers in one table, every GDS the same
+geometry): green with PYTHON_EXE unset, 25 min 55 s (the power bench 20.9 min), and set, 28 min
+45 s (22.6 min, row3 8.0 to 9.3 min a corner), again the same verdicts and figures.
 
 Earlier runs. On 2026-12-24's machine (8 cores of a 2.0 GHz Xeon): 395c573 with PYTHON_EXE
 unset 51 min 13 s (the power bench 39 min 45 s, row3 15.5 to 15.9 min a corner) and a0414d1
